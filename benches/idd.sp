@@ -15,6 +15,8 @@ adc8 supply current at mid-scale, 100 kS/s
 
 * SEQUENCER MODEL
 .model adc8_seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/adc8_seq.vvp"]
+.include $ROOT/spice/vi_in.sp
+.include $ROOT/spice/vi_ref.sp
 .include $ROOT/spice/adc8_core.sp
 .include $ROOT/spice/adc8.sp
 

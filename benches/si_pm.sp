@@ -1,0 +1,120 @@
+si_cell sampling loop phase margin with the bus load
+
+* PARAMETERS
+.param level=1
+.param cascode_drop=0.35
+.param inject_voltage=1 inject_current=0
+
+* SUPPLY
+vsupply vdd 0 {vdd}
+
+* REFERENCE FIXTURE
+vreference rtop 0 0.64
+vref_meter rtop rfix 0
+xrfix rfix 0 0 sky130_fd_pr__res_high_po w=1.41 l=108
+
+xunit1 unit1 vgr vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcasc1 vgr vcr unit1 vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xunit2 unit2 vgr vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcasc2 vgr vcr unit2 vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xunit3 unit3 vgr vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcasc3 vgr vcr unit3 vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xunit4 unit4 vgr vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcasc4 vgr vcr unit4 vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xunit5 unit5 vgr vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcasc5 vgr vcr unit5 vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xunit6 unit6 vgr vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcasc6 vgr vcr unit6 vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xunit7 unit7 vgr vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcasc7 vgr vcr unit7 vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xunit8 unit8 vgr vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcasc8 vgr vcr unit8 vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+bref_diode vgr 0 i=i(vref_meter)
+ecascode vcr cascode_shift vgr 0 1
+vcascode_shift cascode_shift 0 {-cascode_drop}
+
+xbias_n vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+ibias_n vdd vbn 5u
+
+xpark vdd 0 vpark vbn park
+
+* STIMULUS
+* H samples while A and B hold on the bus. The fixture sinks three times the wanted
+* residue, because at DC A and B share H's gate voltage and take a third each.
+vh_on h_on_drive 0 {vdd}
+rh_on h_on_drive h_on 50
+vsmp_open smp_open_drive 0 0
+rsmp_open smp_open_drive smp_open 50
+va_on a_on_drive 0 {vdd}
+ra_on a_on_drive a_on 50
+vb_on b_on_drive 0 {vdd}
+rb_on b_on_drive b_on 50
+bfixture bus 0 i={-3*level}*i(vref_meter)
+
+* DEVICE UNDER TEST
+* H's own SMP switch is held open and a kit transmission gate of the same size closes the
+* loop from IO to the memory gate, so the loop can be broken at the gate. Keep its sizes
+* equal to the cell's SMP switch.
+xh vdd 0 bus vpark h_on smp_open vgr vcr vbn si_cell
+xloop_n xh.io vdd loop_end 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xloop_p xh.io 0 loop_end vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vinject xh.g loop_end dc 0 ac {inject_voltage}
+iinject 0 loop_end dc 0 ac {inject_current}
+
+* A and B hold. Their gates reach H's through inductors that are open above a few Hz.
+xa vdd 0 bus vpark a_on smp_open vgr vcr vbn si_cell
+xb vdd 0 bus vpark b_on smp_open vgr vcr vbn si_cell
+la_gate xa.g xh.g 1g
+lb_gate xb.g xh.g 1g
+
+* LOAD
+* the comparator stand-in's open gate and the bus wire with both steering switches
+xcomp_n bus 0 comp_in 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcomp_p bus vdd comp_in vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vcomp comp_in 0 0.85
+cbus bus 0 150f
+
+* CONTROL
+.control
+set num_threads=1
+let pm_worst = 1000
+let failed = 0
+foreach level 1 -1
+  alterparam level = $level
+  alterparam inject_voltage = 1
+  alterparam inject_current = 0
+  reset
+  ac dec 40 1k 10g
+  let forward = -v(loop_end)/v(xh.g)
+  set voltage_plot = $curplot
+  alterparam inject_voltage = 0
+  alterparam inject_current = 1
+  reset
+  ac dec 40 1k 10g
+  let tv = {$voltage_plot}.forward
+  let ti = -(1 + i(vinject))/i(vinject)
+  let loop_gain = (tv*ti - 1)/(tv + ti + 2)
+  let gain_db = db(loop_gain)
+  let phase_deg = 180/pi*cph(loop_gain)
+  let crossing = -1
+  let phase_at = 1000
+  meas ac crossing when gain_db=0 fall=1
+  meas ac phase_at find phase_deg when gain_db=0 fall=1
+  if crossing < 0 | phase_at > 999
+    let const.failed = 1
+    break
+  end
+  let margin = 180 + phase_at
+  let crossing_mhz = crossing/1e6
+  echo "level $level: crossing $&crossing_mhz MHz, margin $&margin deg"
+  if margin < pm_worst
+    let const.pm_worst = margin
+  end
+end
+if failed = 1
+  echo "si_pm: the loop gain never crossed 0 dB, no figure"
+else
+  echo "pm_deg = $&pm_worst"
+end
+.endc
+.end
