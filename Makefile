@@ -8,7 +8,7 @@ LEAVES := ota_fc vi_in_mirror ref_array res_pair si_cell park comp bias
 SIM_NETLISTS := $(LEAVES:%=build/sim/%.spice)
 LVS_NETLISTS := $(LEAVES:%=build/lvs/%.spice)
 
-.PHONY: all netlist rtl test signoff check convert clean
+.PHONY: all setup netlist rtl test signoff check convert clean
 
 all: netlist rtl
 
@@ -40,7 +40,10 @@ build/rtl/adc8_seq.vvp: rtl/adc8_seq.sv
 	iverilog -g2012 -o $@ $<
 
 # TESTS AND SIGN-OFF
-test:
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -56,6 +59,7 @@ check: all test signoff
 # The whole converter on the default staircase at tt, codes printed.
 convert: all
 	signoff sim signoff/adc8.toml conv --corner tt --samples 0
+	@grep '^step' build/signoff/adc8.sim.conv/spec/conv/tt/post.log
 
 clean:
 	rm -rf build

@@ -12,9 +12,10 @@ adc8 comparator offset after real P2 to P3 transitions
 * Every run is one compare phase with one strobe, and its decision is filed against the input
 * current measured over the 20 ns before the strobe, since the held cells and the bus take part
 * of any change in the fixture. The first run has no fixture current and the second aims at
-* zero input. Later runs step from the last decision, 8 nA first and twice as far each time,
-* until the decision flips, and then bisect to 5 nA. A run left undecided 25 ns after the strobe
-* inside the bracket is taken as the threshold itself.
+* zero input. After r = I_ref the first run aims at the threshold found after r = 0. Later runs
+* step from the last decision, 8 nA first and twice as far each time, until the decision flips,
+* and then bisect to 5 nA. A run left undecided 25 ns after the strobe inside the bracket is
+* taken as the threshold itself.
 .control
 set num_threads=1
 save v(out) v(xcmp.oa) v(xcmp.ob) i(vprobe)
@@ -26,6 +27,9 @@ let t_check = $&t_stop
 let low_vdd = 0.1*$&vdd_cs
 let high_vdd = 0.9*$&vdd_cs
 let resolution = 5n
+let d_start = 0
+let target_start = 0
+let slope = 1
 let previous = 0
 while previous < 2
   alterparam level = $&previous
@@ -36,11 +40,10 @@ while previous < 2
   let undecided = 0
   let threshold = 0
   let step = 8n
-  let slope = 1
   let d_last = 0
   let i_last = 0
-  let delta_now = 0
-  let target = 0
+  let delta_now = d_start
+  let target = target_start
   let run = 0
   let finished = 0
   while finished = 0
@@ -55,7 +58,13 @@ while previous < 2
         end
       end
       if stepping = 1
+        let first_aim = 0
         if run = 1
+          if previous = 0
+            let first_aim = 1
+          end
+        end
+        if first_aim = 1
           let target = 0
         else
           let upward = have_lo
@@ -184,6 +193,8 @@ while previous < 2
       end
     end
   end
+  let d_start = d_last + (threshold - i_last)/slope
+  let target_start = threshold
   let previous = previous + 1
 end
 

@@ -27,6 +27,9 @@ let resolution = 10n
 let overdrive = 50n
 let worst = 0
 let timed = 0
+let d_start = 0
+let target_start = 0
+let slope = 1
 let previous = 0
 while previous < 2
   alterparam level = $&previous
@@ -37,11 +40,10 @@ while previous < 2
   let undecided = 0
   let threshold = 0
   let step = 8n
-  let slope = 1
   let d_last = 0
   let i_last = 0
-  let delta_now = 0
-  let target = 0
+  let delta_now = d_start
+  let target = target_start
   let run = 0
   let finished = 0
   while finished = 0
@@ -56,7 +58,13 @@ while previous < 2
         end
       end
       if stepping = 1
+        let first_aim = 0
         if run = 1
+          if previous = 0
+            let first_aim = 1
+          end
+        end
+        if first_aim = 1
           let target = 0
         else
           let upward = have_lo
@@ -182,6 +190,10 @@ while previous < 2
     let hi = threshold
     let bracketed = 1
   end
+
+  let threshold = (lo + hi)/2
+  let d_start = d_last + (threshold - i_last)/slope
+  let target_start = threshold
 
   * OUT must rise below the bracket and fall above it
   let side = 0
