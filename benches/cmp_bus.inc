@@ -28,7 +28,7 @@ xbias vdd 0 vbp vcr vbn vbnc bias
 vreference rtop 0 0.64
 vref_meter rtop rfix 0
 xrfix rfix 0 0 sky130_fd_pr__res_high_po w=1.41 l=108
-xunit unit gate vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xunit unit gate vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xcasc gate vcr unit vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 bunit gate 0 i=i(vref_meter)/8
 egate vgr 0 gate 0 1

@@ -22,8 +22,8 @@ C {devices/lab_pin.sym} -80 -120 0 0 {name=l1 lab=TAIL}
 C {devices/lab_pin.sym} -120 -150 0 0 {name=l2 lab=VBP}
 C {devices/lab_pin.sym} -80 -180 0 0 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} -80 -150 0 0 {name=l4 lab=VDD}
-T {p-unit tail, 5 uA} -160 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -150 0 0 {name=M1 L=4 W=60 nf=1 mult=1
+T {two p-units, 10 uA} -160 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -150 0 0 {name=M1 L=5 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -31,8 +31,8 @@ C {devices/lab_pin.sym} 180 -120 0 0 {name=l5 lab=FL}
 C {devices/lab_pin.sym} 140 -150 0 0 {name=l6 lab=INP}
 C {devices/lab_pin.sym} 180 -180 0 0 {name=l7 lab=TAIL}
 C {devices/lab_pin.sym} 180 -150 0 0 {name=l8 lab=TAIL}
-T {lvt, 240 um2 for offset} 100 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -150 0 0 {name=M2 L=4 W=60 nf=1 mult=1
+T {lvt, 400 um2 for offset} 100 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -150 0 0 {name=M2 L=5 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -41,8 +41,17 @@ C {devices/lab_pin.sym} 400 -150 0 0 {name=l10 lab=INN}
 C {devices/lab_pin.sym} 440 -180 0 0 {name=l11 lab=TAIL}
 C {devices/lab_pin.sym} 440 -150 0 0 {name=l12 lab=TAIL}
 T {as M1} 360 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 680 -150 0 0 {name=MT2 L=2 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 700 -120 0 0 {name=l81 lab=TAIL}
+C {devices/lab_pin.sym} 660 -150 0 0 {name=l82 lab=VBP}
+C {devices/lab_pin.sym} 700 -180 0 0 {name=l83 lab=VDD}
+C {devices/lab_pin.sym} 700 -150 0 0 {name=l84 lab=VDD}
+T {second tail unit} 620 -220 0 0 0.2 0.2 {}
 T {FOLDING SINKS} -300 20 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} -100 110 0 0 {name=MNL1 L=2 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -100 110 0 0 {name=MNL1 L=16 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -50,8 +59,8 @@ C {devices/lab_pin.sym} -80 80 0 0 {name=l13 lab=FL}
 C {devices/lab_pin.sym} -120 110 0 0 {name=l14 lab=VBN}
 C {devices/lab_pin.sym} -80 140 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} -80 110 0 0 {name=l16 lab=VSS}
-T {two n-units a side} -160 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 160 110 0 0 {name=MNL2 L=2 W=2 nf=1 mult=1
+T {W/L 0.75 at L 16 sinks 5 uA} -160 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 160 110 0 0 {name=MNL2 L=16 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -59,7 +68,7 @@ C {devices/lab_pin.sym} 180 80 0 0 {name=l17 lab=FL}
 C {devices/lab_pin.sym} 140 110 0 0 {name=l18 lab=VBN}
 C {devices/lab_pin.sym} 180 140 0 0 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 180 110 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 420 110 0 0 {name=MNR1 L=2 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 420 110 0 0 {name=MNR1 L=16 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -67,8 +76,8 @@ C {devices/lab_pin.sym} 440 80 0 0 {name=l21 lab=FR}
 C {devices/lab_pin.sym} 400 110 0 0 {name=l22 lab=VBN}
 C {devices/lab_pin.sym} 440 140 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 440 110 0 0 {name=l24 lab=VSS}
-T {two n-units} 360 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 680 110 0 0 {name=MNR2 L=2 W=2 nf=1 mult=1
+T {two a side} 360 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 680 110 0 0 {name=MNR2 L=16 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -111,7 +120,7 @@ C {devices/lab_pin.sym} 1700 110 0 0 {name=l42 lab=VBNC}
 C {devices/lab_pin.sym} 1740 140 0 0 {name=l43 lab=FR}
 C {devices/lab_pin.sym} 1740 110 0 0 {name=l44 lab=VSS}
 T {PMOS LOAD} -300 280 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 370 0 0 {name=MPL1 L=2 W=16 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -100 370 0 0 {name=MPL1 L=6 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -119,8 +128,8 @@ C {devices/lab_pin.sym} -80 400 0 0 {name=l45 lab=YL}
 C {devices/lab_pin.sym} -120 370 0 0 {name=l46 lab=X}
 C {devices/lab_pin.sym} -80 340 0 0 {name=l47 lab=VDD}
 C {devices/lab_pin.sym} -80 370 0 0 {name=l48 lab=VDD}
-T {2 x W16 L2, 7.5 uA} -160 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 160 370 0 0 {name=MPL2 L=2 W=16 nf=1 mult=1
+T {long for offset, 5.5 uA a side} -160 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 160 370 0 0 {name=MPL2 L=6 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -128,7 +137,7 @@ C {devices/lab_pin.sym} 180 400 0 0 {name=l49 lab=YL}
 C {devices/lab_pin.sym} 140 370 0 0 {name=l50 lab=X}
 C {devices/lab_pin.sym} 180 340 0 0 {name=l51 lab=VDD}
 C {devices/lab_pin.sym} 180 370 0 0 {name=l52 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 420 370 0 0 {name=MPR1 L=2 W=16 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 420 370 0 0 {name=MPR1 L=6 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -137,7 +146,7 @@ C {devices/lab_pin.sym} 400 370 0 0 {name=l54 lab=X}
 C {devices/lab_pin.sym} 440 340 0 0 {name=l55 lab=VDD}
 C {devices/lab_pin.sym} 440 370 0 0 {name=l56 lab=VDD}
 T {as MPL} 360 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 680 370 0 0 {name=MPR2 L=2 W=16 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 680 370 0 0 {name=MPR2 L=6 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

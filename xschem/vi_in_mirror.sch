@@ -209,6 +209,16 @@ T {slows the loop at high current} -160 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 160 630 0 0 {name=C5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 160 600 0 0 {name=l91 lab=G}
 C {devices/lab_pin.sym} 160 660 0 0 {name=l92 lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 630 0 0 {name=C6 model=cap_mim_m3_1 W=55 L=55 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 600 0 0 {name=l99 lab=G}
+C {devices/lab_pin.sym} 420 660 0 0 {name=l100 lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 630 0 0 {name=C7 model=cap_mim_m3_1 W=55 L=55 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 680 600 0 0 {name=l101 lab=G}
+C {devices/lab_pin.sym} 680 660 0 0 {name=l102 lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 630 0 0 {name=C8 model=cap_mim_m3_1 W=55 L=55 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 940 600 0 0 {name=l103 lab=G}
+C {devices/lab_pin.sym} 940 660 0 0 {name=l104 lab=VDD}
+T {keeps the margin with the larger OTA pair} 360 560 0 0 0.2 0.2 {}
 T {WIRE LOADS} -300 800 0 0 0.4 0.4 {}
 C {devices/capa.sym} -100 890 0 0 {name=C1 value=50f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} -100 860 0 0 {name=l93 lab=G}
