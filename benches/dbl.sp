@@ -3,6 +3,8 @@ si_cell doubling over the residue range
 * OPTIONS
 * Trapezoidal integration rings from point to point in the meters' currents by about
 * 100 nA, which is 1.5% of a residue step, so the held currents are integrated with gear.
+* The local slope must resolve 1 nA, so the step is held to 0.5 ns. A 5 ns step read
+* 0.34% at ss and -40 C, against 0.11% at 0.5 ns.
 .options method=gear
 
 * PARAMETERS
@@ -135,7 +137,7 @@ foreach bit 1 0
     alterparam level = $&level
     alterparam bit = $bit
     reset
-    tran 5n $&t_stop
+    tran 0.5n $&t_stop
     let i_ref_run = sentinel
     let doubled = sentinel
     let stored = sentinel

@@ -56,8 +56,10 @@ bfixture bus 0 i={-3*level}*i(vref_meter)
 * loop from IO to the memory gate, so the loop can be broken at the gate. Keep its sizes
 * equal to the cell's SMP switch.
 xh vdd 0 bus vpark h_on smp_open vgr vcr vbn si_cell
-xloop_n xh.io vdd loop_end 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xloop_p xh.io 0 loop_end vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xloop_n1 xh.io vdd loop_end 0 sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xloop_n2 xh.io vdd loop_end 0 sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xloop_p1 xh.io 0 loop_end vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xloop_p2 xh.io 0 loop_end vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 vinject xh.g loop_end dc 0 ac {inject_voltage}
 iinject 0 loop_end dc 0 ac {inject_current}
 

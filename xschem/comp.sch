@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 200 0 0 0 {name=l6 lab=VBPL}
 C {devices/lab_pin.sym} 240 -30 0 0 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l8 lab=VDD}
 T {INPUT STAGE} -300 260 0 0 0.4 0.4 {}
-T {p-units, 5 uA each} -60 370 0 0 0.2 0.2 {}
+T {four p-units, 20 uA} -60 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 320 0 0 {name=MS1 L=2 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -49,8 +49,8 @@ C {devices/lab_pin.sym} 460 350 0 0 {name=l17 lab=Y}
 C {devices/lab_pin.sym} 420 320 0 0 {name=l18 lab=VBPL}
 C {devices/lab_pin.sym} 460 290 0 0 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 460 320 0 0 {name=l20 lab=VDD}
-T {sets trip, short L damps loop} 600 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 320 0 0 {name=MA L=0.5 W=2 nf=1 mult=1
+T {sets trip, wide for loop speed} 600 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 320 0 0 {name=MA L=0.5 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -63,8 +63,8 @@ C {sky130_fd_pr/res_high_po.sym} 880 320 0 0 {name=RF W=0.35 L=300 model=res_hig
 C {devices/lab_pin.sym} 880 290 0 0 {name=l25 lab=Y}
 C {devices/lab_pin.sym} 880 350 0 0 {name=l26 lab=X}
 C {devices/lab_pin.sym} 860 320 0 0 {name=l27 lab=VSS}
-T {lead, damps input loop} 1040 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 320 0 0 {name=CF model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
+T {small, short RF-CF memory} 1040 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 320 0 0 {name=CF model=cap_mim_m3_1 W=1.4 L=1.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 290 0 0 {name=l28 lab=Y}
 C {devices/lab_pin.sym} 1100 350 0 0 {name=l29 lab=X}
 T {clamp, sources bus} 1260 370 0 0 0.2 0.2 {}
@@ -119,6 +119,15 @@ C {devices/lab_pin.sym} 460 550 0 0 {name=l50 lab=Y}
 C {devices/lab_pin.sym} 420 520 0 0 {name=l51 lab=RSTB}
 C {devices/lab_pin.sym} 460 490 0 0 {name=l52 lab=X}
 C {devices/lab_pin.sym} 460 520 0 0 {name=l53 lab=VDD}
+T {fourth p-unit} 600 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 660 520 0 0 {name=MS4 L=2 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 550 0 0 {name=l204 lab=Y}
+C {devices/lab_pin.sym} 640 520 0 0 {name=l205 lab=VBPL}
+C {devices/lab_pin.sym} 680 490 0 0 {name=l206 lab=VDD}
+C {devices/lab_pin.sym} 680 520 0 0 {name=l207 lab=VDD}
 T {PREAMPLIFIER} -300 780 0 0 0.4 0.4 {}
 T {two n-units, 10 uA} -60 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 840 0 0 {name=MT1 L=2 W=2 nf=1 mult=1
@@ -190,8 +199,8 @@ C {devices/lab_pin.sym} 460 1130 0 0 {name=l84 lab=N2}
 C {devices/lab_pin.sym} 420 1160 0 0 {name=l85 lab=DB}
 C {devices/lab_pin.sym} 460 1190 0 0 {name=l86 lab=LT}
 C {devices/lab_pin.sym} 460 1160 0 0 {name=l87 lab=VSS}
-T {minimum, fast regeneration} 600 1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 1160 0 0 {name=MLC1 L=0.15 W=1 nf=1 mult=1
+T {NMOS 0.6 um2 for offset} 600 1210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 1160 0 0 {name=MLC1 L=0.3 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -199,7 +208,7 @@ C {devices/lab_pin.sym} 680 1130 0 0 {name=l88 lab=OA}
 C {devices/lab_pin.sym} 640 1160 0 0 {name=l89 lab=OB}
 C {devices/lab_pin.sym} 680 1190 0 0 {name=l90 lab=N1}
 C {devices/lab_pin.sym} 680 1160 0 0 {name=l91 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 880 1160 0 0 {name=MLC2 L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 880 1160 0 0 {name=MLC2 L=0.3 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -327,7 +327,7 @@ C {devices/lab_pin.sym} 580 -120 0 0 {name=l133 lab=VBN}
 C {devices/lab_pin.sym} 620 -120 0 1 {name=l134 lab=VSS}
 T {n-unit, 5 uA} 690 -140 0 0 0.25 0.25 {}
 T {SAMPLE SWITCH AND DUMMY} 0 0 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 80 0 0 {name=MSN L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 80 0 0 {name=MSN1 L=0.15 W=0.75 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -337,17 +337,17 @@ C {devices/lab_pin.sym} 20 110 0 1 {name=l136 lab=G}
 C {devices/lab_pin.sym} -20 80 0 0 {name=l137 lab=SMP_DELAYED}
 C {devices/lab_pin.sym} 20 80 0 1 {name=l138 lab=VSS}
 T {lvt, standard devices open at ss_cold} 90 60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 80 0 0 {name=MSP L=0.35 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 80 0 0 {name=MSN2 L=0.15 W=0.75 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 180 110 0 1 {name=l139 lab=IO}
-C {devices/lab_pin.sym} 180 50 0 1 {name=l140 lab=G}
-C {devices/lab_pin.sym} 140 80 0 0 {name=l141 lab=SMP_B}
-C {devices/lab_pin.sym} 180 80 0 1 {name=l142 lab=VDD}
-T {sized so injection is flat in I} 250 60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 80 0 0 {name=MDN L=0.15 W=0.5 nf=1 mult=1
+model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 180 50 0 1 {name=l139 lab=IO}
+C {devices/lab_pin.sym} 180 110 0 1 {name=l140 lab=G}
+C {devices/lab_pin.sym} 140 80 0 0 {name=l141 lab=SMP_DELAYED}
+C {devices/lab_pin.sym} 180 80 0 1 {name=l142 lab=VSS}
+T {two dummy units, 0.75 um for pm at ss_cold} 250 60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 80 0 0 {name=MDN L=0.15 W=0.79 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -356,75 +356,116 @@ C {devices/lab_pin.sym} 340 50 0 1 {name=l143 lab=G}
 C {devices/lab_pin.sym} 340 110 0 1 {name=l144 lab=G}
 C {devices/lab_pin.sym} 300 80 0 0 {name=l145 lab=SMP_DELAYED_B}
 C {devices/lab_pin.sym} 340 80 0 1 {name=l146 lab=VSS}
-T {half size} 410 60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 80 0 0 {name=MDP L=0.35 W=0.5 nf=1 mult=1
+T {unit widened to null the gate step} 410 60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 240 0 0 {name=MSP1 L=0.35 W=0.75 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 500 110 0 1 {name=l147 lab=G}
-C {devices/lab_pin.sym} 500 50 0 1 {name=l148 lab=G}
-C {devices/lab_pin.sym} 460 80 0 0 {name=l149 lab=SMP_DELAYED}
-C {devices/lab_pin.sym} 500 80 0 1 {name=l150 lab=VDD}
-T {half size} 570 60 0 0 0.25 0.25 {}
-T {Each dummy turns on one inverter delay after its main device turns off.} 0 160 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 240 0 0 {name=MI1P L=0.15 W=1 nf=1 mult=1
+C {devices/lab_pin.sym} 20 270 0 1 {name=l147 lab=IO}
+C {devices/lab_pin.sym} 20 210 0 1 {name=l148 lab=G}
+C {devices/lab_pin.sym} -20 240 0 0 {name=l149 lab=SMP_DELAYED_B}
+C {devices/lab_pin.sym} 20 240 0 1 {name=l150 lab=VDD}
+T {opens after the NMOS} 90 220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 240 0 0 {name=MSP2 L=0.35 W=0.75 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 180 270 0 1 {name=l151 lab=IO}
+C {devices/lab_pin.sym} 180 210 0 1 {name=l152 lab=G}
+C {devices/lab_pin.sym} 140 240 0 0 {name=l153 lab=SMP_DELAYED_B}
+C {devices/lab_pin.sym} 180 240 0 1 {name=l154 lab=VDD}
+T {two dummy units} 250 220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 240 0 0 {name=MDP L=0.35 W=0.75 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 340 270 0 1 {name=l155 lab=G}
+C {devices/lab_pin.sym} 340 210 0 1 {name=l156 lab=G}
+C {devices/lab_pin.sym} 300 240 0 0 {name=l157 lab=SMP_LATE}
+C {devices/lab_pin.sym} 340 240 0 1 {name=l158 lab=VDD}
+T {one unit} 410 220 0 0 0.25 0.25 {}
+T {The NMOS half opens first, the PMOS half one inverter delay later, and each dummy turns on once its main device is off.} 0 320 0 0 0.25 0.25 {}
+T {With the PMOS opening first, the doubling gain moved with process (about +0.04% a copy at ff and -40 C).} 0 340 0 0 0.25 0.25 {}
+T {Main devices repeat the dummy unit because the kit scales the corner VT shift with 1/W.} 0 360 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=MI1P L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 270 0 1 {name=l151 lab=SMP_B}
-C {devices/lab_pin.sym} 20 210 0 1 {name=l152 lab=VDD}
-C {devices/lab_pin.sym} -20 240 0 0 {name=l153 lab=SMP}
-C {devices/lab_pin.sym} 20 240 0 1 {name=l154 lab=VDD}
-T {kit inverter} 90 220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 340 0 0 {name=MI1N L=0.15 W=0.42 nf=1 mult=1
+C {devices/lab_pin.sym} 20 470 0 1 {name=l159 lab=SMP_B}
+C {devices/lab_pin.sym} 20 410 0 1 {name=l160 lab=VDD}
+C {devices/lab_pin.sym} -20 440 0 0 {name=l161 lab=SMP}
+C {devices/lab_pin.sym} 20 440 0 1 {name=l162 lab=VDD}
+T {kit inverter} 90 420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 540 0 0 {name=MI1N L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 310 0 1 {name=l155 lab=SMP_B}
-C {devices/lab_pin.sym} 20 370 0 1 {name=l156 lab=VSS}
-C {devices/lab_pin.sym} -20 340 0 0 {name=l157 lab=SMP}
-C {devices/lab_pin.sym} 20 340 0 1 {name=l158 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 160 240 0 0 {name=MI2P L=0.15 W=1 nf=1 mult=1
+C {devices/lab_pin.sym} 20 510 0 1 {name=l163 lab=SMP_B}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l164 lab=VSS}
+C {devices/lab_pin.sym} -20 540 0 0 {name=l165 lab=SMP}
+C {devices/lab_pin.sym} 20 540 0 1 {name=l166 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 160 440 0 0 {name=MI2P L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 180 270 0 1 {name=l159 lab=SMP_DELAYED}
-C {devices/lab_pin.sym} 180 210 0 1 {name=l160 lab=VDD}
-C {devices/lab_pin.sym} 140 240 0 0 {name=l161 lab=SMP_B}
-C {devices/lab_pin.sym} 180 240 0 1 {name=l162 lab=VDD}
-T {kit inverter} 250 220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 160 340 0 0 {name=MI2N L=0.15 W=0.42 nf=1 mult=1
+C {devices/lab_pin.sym} 180 470 0 1 {name=l167 lab=SMP_DELAYED}
+C {devices/lab_pin.sym} 180 410 0 1 {name=l168 lab=VDD}
+C {devices/lab_pin.sym} 140 440 0 0 {name=l169 lab=SMP_B}
+C {devices/lab_pin.sym} 180 440 0 1 {name=l170 lab=VDD}
+T {kit inverter} 250 420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 160 540 0 0 {name=MI2N L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 180 310 0 1 {name=l163 lab=SMP_DELAYED}
-C {devices/lab_pin.sym} 180 370 0 1 {name=l164 lab=VSS}
-C {devices/lab_pin.sym} 140 340 0 0 {name=l165 lab=SMP_B}
-C {devices/lab_pin.sym} 180 340 0 1 {name=l166 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 320 240 0 0 {name=MI3P L=0.15 W=1 nf=1 mult=1
+C {devices/lab_pin.sym} 180 510 0 1 {name=l171 lab=SMP_DELAYED}
+C {devices/lab_pin.sym} 180 570 0 1 {name=l172 lab=VSS}
+C {devices/lab_pin.sym} 140 540 0 0 {name=l173 lab=SMP_B}
+C {devices/lab_pin.sym} 180 540 0 1 {name=l174 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 320 440 0 0 {name=MI3P L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 340 270 0 1 {name=l167 lab=SMP_DELAYED_B}
-C {devices/lab_pin.sym} 340 210 0 1 {name=l168 lab=VDD}
-C {devices/lab_pin.sym} 300 240 0 0 {name=l169 lab=SMP_DELAYED}
-C {devices/lab_pin.sym} 340 240 0 1 {name=l170 lab=VDD}
-T {kit inverter} 410 220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 340 0 0 {name=MI3N L=0.15 W=0.42 nf=1 mult=1
+C {devices/lab_pin.sym} 340 470 0 1 {name=l205 lab=SMP_DELAYED_B}
+C {devices/lab_pin.sym} 340 410 0 1 {name=l206 lab=VDD}
+C {devices/lab_pin.sym} 300 440 0 0 {name=l207 lab=SMP_DELAYED}
+C {devices/lab_pin.sym} 340 440 0 1 {name=l208 lab=VDD}
+T {kit inverter} 410 420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 540 0 0 {name=MI3N L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 340 310 0 1 {name=l171 lab=SMP_DELAYED_B}
-C {devices/lab_pin.sym} 340 370 0 1 {name=l172 lab=VSS}
-C {devices/lab_pin.sym} 300 340 0 0 {name=l173 lab=SMP_DELAYED}
-C {devices/lab_pin.sym} 340 340 0 1 {name=l174 lab=VSS}
+C {devices/lab_pin.sym} 340 510 0 1 {name=l209 lab=SMP_DELAYED_B}
+C {devices/lab_pin.sym} 340 570 0 1 {name=l210 lab=VSS}
+C {devices/lab_pin.sym} 300 540 0 0 {name=l211 lab=SMP_DELAYED}
+C {devices/lab_pin.sym} 340 540 0 1 {name=l212 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 480 440 0 0 {name=MI5P L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 470 0 1 {name=l213 lab=SMP_LATE}
+C {devices/lab_pin.sym} 500 410 0 1 {name=l214 lab=VDD}
+C {devices/lab_pin.sym} 460 440 0 0 {name=l215 lab=SMP_DELAYED_B}
+C {devices/lab_pin.sym} 500 440 0 1 {name=l216 lab=VDD}
+T {kit inverter} 570 420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 540 0 0 {name=MI5N L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 510 0 1 {name=l217 lab=SMP_LATE}
+C {devices/lab_pin.sym} 500 570 0 1 {name=l218 lab=VSS}
+C {devices/lab_pin.sym} 460 540 0 0 {name=l219 lab=SMP_DELAYED_B}
+C {devices/lab_pin.sym} 500 540 0 1 {name=l220 lab=VSS}
 T {IO CHANGEOVER} 800 0 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 80 0 0 {name=MON L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

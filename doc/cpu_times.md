@@ -9,7 +9,7 @@ temperatures run the deck once for each end, and the time covers both.
 | conv | 646 s | one transient of 80.4 us, eight conversions |
 | idd | 184 s | one transient of 20.4 us |
 | fe | 47 to 53 s | one transient of 7 us; the row runs 30 mismatch samples |
-| dbl | 78 s | -40 and 125 C, 14 transients each |
+| dbl | 78 s | -40 and 125 C, 14 transients each, 5 ns step |
 | cmp_ofs | 36 s | one mismatch sample, 7 to 12 transients; the row runs 30 samples at three corners |
 | cmp_t | 100 s | -40 and 125 C |
 | si_pm | 7.5 s | -40 and 125 C |
@@ -18,6 +18,10 @@ temperatures run the deck once for each end, and the time covers both.
 | vi_ref_pm | 8.0 s | -40 and 125 C |
 | bias_up | 22 s | three starts at -40 and 125 C |
 | droop | 3.4 s | one corner |
+
+Later changes moved some of these. dbl now steps at 0.5 ns and takes 223 s at tt, 295 s at ss_cold
+and 233 s at ff_hot for both temperatures. cmp_ofs takes 27 to 43 s a sample after the comparator's
+offset fix.
 
 conv took 877 s at ff_hot and 945 s at ss_cold, inside the 15 minute budget for one corner. The
 first conv run at tt used trapezoidal integration. Every later run uses gear, which the held

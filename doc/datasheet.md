@@ -60,7 +60,7 @@ opposite edges.
 | vi_in_mirror | VDD VSS G VCAS RTOP BUS VPARK IN_ON | pass and cascoded 1:1 copy, 1024 um2 each, steering |
 | ref_array | VDD VSS G VCAS RTOP BUS VPARK REF_ON PED_ON | 8 pass, 8 I_ref and 1 pedestal units with cascodes and dummies |
 | res_pair | VSS RIN RREF | R_in and R_ref interleaved with dummies |
-| si_cell | VDD VSS BUS VPARK ON SMP VGR VCR VBN | memory device, regulated cascode, J = 12 reference units, gate switch with half-size dummy |
+| si_cell | VDD VSS BUS VPARK ON SMP VGR VCR VBN | memory device, regulated cascode, J = 12 reference units, gate switch of repeated units with dummies, NMOS half opening first |
 | park | VDD VSS VPARK VBN | holds VPARK near the bus voltage |
 | comp | VDD VSS IN ON RST STROBE OUT VBN | shunt-feedback inverter input stage, preamplifier, StrongARM latch, set-reset latch |
 | bias | VDD VSS VBP VBPC VBN VBNC | constant-gm reference with start-up |
