@@ -22,25 +22,34 @@ order of their reads every bit.
 
 ## Results
 
-Figures from the transistor-level schematic with estimated wire loads. No block is drawn yet, so
-no figure comes from an extracted layout, and the behavioural model is not built yet. Each figure
-names the `signoff sim` run that made it (all on 2026-12-21).
+Figures from the transistor-level schematic with estimated wire loads, from the whole
+`signoff run signoff/adc8.toml` that `make check` ran on a clean clone on 2026-12-21. The worst
+value over the corners (tt, ss_cold, ff_hot) and the rows' temperature ends is given. No block is
+drawn yet, so no figure comes from an extracted layout, and the behavioural model is not built
+yet, so no figure comes from the model.
 
-| row | limit | figure | corner | run |
+| row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| function_tt (conv.bad_codes) | 0 | 0 | tt | `signoff sim signoff/adc8.toml conv --corner tt` |
-| staircase (conv.max_err_lsb) | 1 LSB | 0.65 LSB | tt | same run |
-| doubling (dbl.gain_err_pct) | 0.15 % | 0.067 % | tt, -40 and 125 C | `signoff sim signoff/adc8.toml dbl --corner tt` |
-| pm_vi_in | 55 deg | 66.7 deg | tt, worst of 0.08/0.72 V, -40/125 C | `... vi_in_pm --corner tt` |
-| pm_vi_ref | 55 deg | 68.1 deg | tt, -40 and 125 C | `... vi_ref_pm --corner tt` |
-| pm_si | 45 deg | 68.7 deg | tt, -40 and 125 C | `... si_pm --corner tt` |
-| pm_comp | 45 deg | 99.3 deg | tt, -40 and 125 C | `... cmp_pm --corner tt` |
-| startup (bias_up.t_us) | 10 us | 0.13 us | tt, -40 and 125 C | `... bias_up --corner tt` |
-| supply_current (idd.avg_ua) | 450 uA | 337 uA | tt | `... idd --corner tt` |
+| function_tt (conv.bad_codes) | 0 codes | 0 | tt | met |
+| function (conv.bad_codes) | 0 codes | 0 | every corner | met |
+| staircase (conv.max_err_lsb) | 1 LSB | 0.79 LSB | ss_cold | met |
+| doubling (dbl.gain_err_pct) | 0.15 % | 0.073 % | ff_hot, 125 C | met |
+| comp_offset (cmp_ofs.offset_na) | +-50 nA, 3 sigma | -27.5 to +33.8 nA | tt, 30 samples | met |
+| comp_time (cmp_t.t_decide_ns) | 150 ns | 127.1 ns | ss_cold, 125 C | met |
+| offset (fe.offset_lsb) | +-2 LSB, 3 sigma | -1.78 to +2.07 LSB | tt, 30 samples | missed, pending |
+| gain (fe.gain_err_pct) | +-1.5 %, 3 sigma | -0.85 to +0.79 % | tt, 30 samples | met |
+| pm_vi_in | 55 deg | 57.6 deg | ff_hot, 125 C, 0.72 V | met |
+| pm_vi_ref | 55 deg | 68.3 deg | ss_cold, 125 C | met |
+| pm_si | 45 deg | 53.4 deg | ss_cold, -40 C | met |
+| pm_comp | 45 deg | 89.0 deg | ss_cold, -40 C | met |
+| startup (bias_up.t_us) | 10 us | 0.15 us | ss_cold, -40 C | met |
+| supply_current (idd.avg_ua) | 450 uA | 345 uA | tt | met |
+| model_agreement, dnl, inl, missing_codes | | not built | | pending |
+| seq_bench, seq_setup, seq_hold, seq_route | | not built | | pending |
 
-The other corners, mismatch, the comparator rows and the model rows are listed in
-`signoff/pending` with their best figures. The sign-off table that `signoff run` writes to
-`build/signoff/adc8/spec/table.md` is the complete record.
+`doc/staircase_tt.png` shows the staircase of a `signoff sim signoff/adc8.toml conv --corner tt`
+run, drawn by `doc/plot_conv.py`. `signoff/pending` lists every open row and every part not built
+yet. The run's own table is `build/signoff/adc8/spec/table.md`.
 
 ## Use
 

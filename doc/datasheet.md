@@ -70,14 +70,18 @@ make each control's complement need ground.
 
 ## Performance
 
-Schematic figures with estimated wire loads, from the `signoff sim` runs named in the README.
+Schematic figures with estimated wire loads, from the whole `signoff run` named in the README.
 No figure here comes from the model or an extracted layout yet.
 
-| figure | limit | typical (tt) | notes |
+| figure | limit | typical (tt) | worst over corners |
 |---|---|---|---|
-| staircase error, offset and gain removed | 1 LSB | 0.65 LSB | 8 steps at code centres 21.5 + 29 k |
-| doubling gain error | 0.15 % | 0.067 % | worst of -40 and 125 C |
-| input offset, nominal | 2 LSB | 0.20 LSB | fe, no mismatch |
-| gain error, nominal | 1.5 % | -0.07 % | fe, no mismatch |
-| supply current | 450 uA | 337 uA | mid-scale input, 100 kS/s |
-| bias start-up | 10 us | 0.13 us | worst of three starts |
+| staircase error, offset and gain removed | 1 LSB | 0.0005 LSB | 0.79 LSB (ss_cold) |
+| doubling gain error | 0.15 % | 0.050 % | 0.073 % (ff_hot, 125 C) |
+| comparator offset, 3 sigma | 50 nA | -27.5 to +33.8 nA | within 40 nA at every corner (30-sample runs with `signoff sim`) |
+| comparator decision time, 50 nA | 150 ns | 126.8 ns | 127.1 ns (ss_cold, 125 C) |
+| input offset, mean +- 3 sigma | 2 LSB | -1.78 to +2.07 LSB | tt only |
+| gain error, mean +- 3 sigma | 1.5 % | -0.85 to +0.79 % | tt only |
+| supply current, mid-scale, 100 kS/s | 450 uA | 345 uA | tt only |
+| bias start-up | 10 us | 0.13 us | 0.15 us (ss_cold, -40 C) |
+
+![Staircase at tt](staircase_tt.png)
