@@ -3,14 +3,18 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+VENV := build/venv
+VENV_PYTHON := $(VENV)/bin/python3
 
 LEAVES := ota_fc vi_in_mirror ref_array res_pair si_cell park comp bias
 SIM_NETLISTS := $(LEAVES:%=build/sim/%.spice)
 LVS_NETLISTS := $(LEAVES:%=build/lvs/%.spice)
+DRAWN := si_cell ref_array
 
-.PHONY: all setup netlist rtl test signoff check convert clean
+.PHONY: all setup netlist rtl layout test signoff check convert clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 netlist: $(SIM_NETLISTS) $(LVS_NETLISTS)
 
@@ -39,12 +43,27 @@ build/rtl/adc8_seq.vvp: rtl/adc8_seq.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# LAYOUT
+# Each drawn block is one Magic script run in batch mode; the GDS stays under build/.
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1 \
+	  || { tail -20 $*.log; exit 1; }
+	test -s $@
+
 # TESTS AND SIGN-OFF
-setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+# Python requirements go into a virtual environment under build/, never into the system's.
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV_PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 test: setup
-	$(PYTHON) -m pytest -q tests
+	$(VENV_PYTHON) -m pytest -q tests
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -56,10 +75,18 @@ signoff: all
 check: all test signoff
 
 # MAIN JOB
-# The whole converter on the default staircase at tt, codes printed.
-convert: all
-	signoff sim signoff/adc8.toml conv --corner tt --samples 0
-	@grep '^step' build/signoff/adc8.sim.conv/spec/conv/tt/post.log
+# The whole converter on the default staircase at tt, each step's input and code printed.
+# signoff sim also judges the rows, and exits non-zero while one it cannot fill is open, so
+# its status is not this job's: the job fails only when no conversion came out.
+CONVERT_LOG := build/signoff/adc8.sim.conv/spec/conv/tt/post.log
+
+convert: all setup
+	@echo "convert: eight conversions at tt, one ngspice thread, about 11 minutes (646 s CPU)"
+	@rm -f $(CONVERT_LOG)
+	@signoff sim signoff/adc8.toml conv --corner tt --samples 0 >build/convert.log 2>&1 \
+	  || echo "convert: signoff sim reports open rows, see build/convert.log"
+	@grep '^step' $(CONVERT_LOG) || { echo "convert: no conversion came out, see build/convert.log"; exit 1; }
+	@grep -E '^(fit_|max_err|bad_codes)' $(CONVERT_LOG)
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Measurements on adc8 bench results: staircase, doubling and comparator threshold."""
+"""Measurements on adc8 bench results: staircase and doubling."""
 
 import math
 import os
@@ -238,28 +238,6 @@ def measure_dbl(folder):
         if abs(error) > abs(worst):
             worst = error
     print(f"gain_err_pct = {abs(worst):.4f}")
-
-
-# COMPARATOR THRESHOLD
-
-def bisection_threshold(steps):
-    """Threshold from a bisection record of (input, decision) pairs.
-
-    Decisions must be monotonic in the input: every input above the threshold
-    decides 1 and every one below decides 0. The threshold is the middle of the
-    tightest bracket.
-    """
-    if len(steps) < 2:
-        raise MeasureError("a bisection needs at least two steps")
-    ones = [value for value, decision in steps if decision]
-    zeros = [value for value, decision in steps if not decision]
-    if not ones or not zeros:
-        raise MeasureError("the bisection never bracketed the threshold")
-    lowest_one = min(ones)
-    highest_zero = max(zeros)
-    if lowest_one <= highest_zero:
-        raise MeasureError("decisions are not monotonic in the input")
-    return 0.5 * (lowest_one + highest_zero), lowest_one - highest_zero
 
 
 # COMMAND LINE

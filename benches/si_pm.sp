@@ -1,46 +1,41 @@
 si_cell sampling loop phase margin with the bus load
 
+* BLOCKS
+* Dropped by signoff wherever it supplies the block itself.
+.include $ROOT/build/sim/bias.spice
+.include $ROOT/build/sim/ota_fc.spice
+.include $ROOT/build/sim/ref_array.spice
+.include $ROOT/build/sim/res_pair.spice
+.include $ROOT/build/sim/park.spice
+.include $ROOT/build/sim/si_cell.spice
+.include $ROOT/spice/vi_ref.sp
+
 * PARAMETERS
 .param level=1
-.param cascode_drop=0.35
 .param inject_voltage=1 inject_current=0
 
 * SUPPLY
 vsupply vdd 0 {vdd}
 
-* REFERENCE FIXTURE
-vreference rtop 0 0.64
-vref_meter rtop rfix 0
-xrfix rfix 0 0 sky130_fd_pr__res_high_po w=1.41 l=108
-
-xunit1 unit1 vgr vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xcasc1 vgr vcr unit1 vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xunit2 unit2 vgr vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xcasc2 vgr vcr unit2 vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xunit3 unit3 vgr vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xcasc3 vgr vcr unit3 vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xunit4 unit4 vgr vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xcasc4 vgr vcr unit4 vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xunit5 unit5 vgr vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xcasc5 vgr vcr unit5 vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xunit6 unit6 vgr vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xcasc6 vgr vcr unit6 vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xunit7 unit7 vgr vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xcasc7 vgr vcr unit7 vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xunit8 unit8 vgr vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xcasc8 vgr vcr unit8 vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-bref_diode vgr 0 i=i(vref_meter)
-ecascode vcr cascode_shift vgr 0 1
-vcascode_shift cascode_shift 0 {-cascode_drop}
-
-xbias_n vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ibias_n vdd vbn 5u
-
+* BIAS AND REFERENCE
+* VGR, VCR and VBN come from the reference converter and the bias block as in adc8_core.
+* I_ref and the pedestal are steered to VPARK, so BUS carries only the cells and the fixture.
+xbias vdd 0 vbp vbpc vbn vbnc bias
+xres res_vss rin rref res_pair
+vres_meter res_vss 0 0
+vreference vref_source 0 0.64
+rreference vref_source vref 1k
+vref_off ref_off_drive 0 0
+rref_off ref_off_drive ref_on 50
+rped_off ref_off_drive ped_on 50
+xvref vdd 0 vref rref bus vpark ref_on ped_on vgr vcr vbp vbpc vbn vbnc vi_ref
 xpark vdd 0 vpark vbn park
 
 * STIMULUS
-* H samples while A and B hold on the bus. The fixture sinks three times the wanted
-* residue, because at DC A and B share H's gate voltage and take a third each.
+* H samples while A and B hold on the bus. The row is defined at a known residue, which
+* no block of the converter can set on its own, so a fixture copies the reference current
+* that res_pair returns to ground. It sinks three times the wanted residue, because at DC
+* A and B share H's gate voltage and take a third each.
 vh_on h_on_drive 0 {vdd}
 rh_on h_on_drive h_on 50
 vsmp_open smp_open_drive 0 0
@@ -49,7 +44,7 @@ va_on a_on_drive 0 {vdd}
 ra_on a_on_drive a_on 50
 vb_on b_on_drive 0 {vdd}
 rb_on b_on_drive b_on 50
-bfixture bus 0 i={-3*level}*i(vref_meter)
+bfixture bus 0 i={-3*level}*i(vres_meter)
 
 * DEVICE UNDER TEST
 * H's own SMP switch is held open and a kit transmission gate of the same size closes the

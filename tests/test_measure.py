@@ -215,24 +215,3 @@ def test_doubling_without_its_case_fails(tmp_path):
     (tmp_path / "dbl.csv").write_text("case,residue,measured,ideal\nstored_b0,0,0,0\nstored_b0,1,2,2\n")
     with pytest.raises(measure.MeasureError, match="doubled"):
         measure.measure_dbl(str(tmp_path))
-
-
-# THRESHOLD
-
-def test_bisection_threshold_known_answer():
-    steps = [(0.0, 0), (100e-9, 1), (50e-9, 1), (25e-9, 0), (37.5e-9, 1)]
-    threshold, width = measure.bisection_threshold(steps)
-    assert threshold == pytest.approx(31.25e-9)
-    assert width == pytest.approx(12.5e-9)
-
-
-def test_bisection_with_swapped_sign_is_not_monotonic():
-    steps = [(0.0, 1), (100e-9, 0), (50e-9, 1), (25e-9, 0)]
-    with pytest.raises(measure.MeasureError, match="monotonic"):
-        measure.bisection_threshold(steps)
-
-
-def test_bisection_that_never_brackets_fails():
-    with pytest.raises(measure.MeasureError, match="bracket"):
-        measure.bisection_threshold([(0.0, 1), (1e-9, 1)])
-

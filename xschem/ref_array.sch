@@ -14,7 +14,7 @@ C {devices/opin.sym} -300 -580 0 0 {name=p7 lab=VPARK}
 C {devices/ipin.sym} -300 -560 0 0 {name=p8 lab=REF_ON}
 C {devices/ipin.sym} -300 -540 0 0 {name=p9 lab=PED_ON}
 T {PASS UNITS} -300 -240 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 -150 0 0 {name=MP1 L=8 W=32 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -100 -150 0 0 {name=MP1 L=8 W=32 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} -120 -150 0 0 {name=l2 lab=G}
 C {devices/lab_pin.sym} -80 -180 0 0 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} -80 -150 0 0 {name=l4 lab=VDD}
 T {ref unit, L 8 sets the pedestal match} -160 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 160 -150 0 0 {name=MP2 L=8 W=32 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 160 -150 0 0 {name=MP2 L=8 W=32 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 180 -120 0 0 {name=l5 lab=SP2}
 C {devices/lab_pin.sym} 140 -150 0 0 {name=l6 lab=G}
 C {devices/lab_pin.sym} 180 -180 0 0 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} 180 -150 0 0 {name=l8 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 420 -150 0 0 {name=MP3 L=8 W=32 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 420 -150 0 0 {name=MP3 L=8 W=32 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 440 -120 0 0 {name=l9 lab=SP3}
 C {devices/lab_pin.sym} 400 -150 0 0 {name=l10 lab=G}
 C {devices/lab_pin.sym} 440 -180 0 0 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 440 -150 0 0 {name=l12 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 680 -150 0 0 {name=MP4 L=8 W=32 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 680 -150 0 0 {name=MP4 L=8 W=32 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} 700 -120 0 0 {name=l13 lab=SP4}
 C {devices/lab_pin.sym} 660 -150 0 0 {name=l14 lab=G}
 C {devices/lab_pin.sym} 700 -180 0 0 {name=l15 lab=VDD}
 C {devices/lab_pin.sym} 700 -150 0 0 {name=l16 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 940 -150 0 0 {name=MP5 L=8 W=32 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 940 -150 0 0 {name=MP5 L=8 W=32 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 960 -120 0 0 {name=l17 lab=SP5}
 C {devices/lab_pin.sym} 920 -150 0 0 {name=l18 lab=G}
 C {devices/lab_pin.sym} 960 -180 0 0 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 960 -150 0 0 {name=l20 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -150 0 0 {name=MP6 L=8 W=32 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -150 0 0 {name=MP6 L=8 W=32 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 1220 -120 0 0 {name=l21 lab=SP6}
 C {devices/lab_pin.sym} 1180 -150 0 0 {name=l22 lab=G}
 C {devices/lab_pin.sym} 1220 -180 0 0 {name=l23 lab=VDD}
 C {devices/lab_pin.sym} 1220 -150 0 0 {name=l24 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 -150 0 0 {name=MP7 L=8 W=32 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1460 -150 0 0 {name=MP7 L=8 W=32 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 1480 -120 0 0 {name=l25 lab=SP7}
 C {devices/lab_pin.sym} 1440 -150 0 0 {name=l26 lab=G}
 C {devices/lab_pin.sym} 1480 -180 0 0 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 1480 -150 0 0 {name=l28 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1720 -150 0 0 {name=MP8 L=8 W=32 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1720 -150 0 0 {name=MP8 L=8 W=32 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -145,7 +145,7 @@ C {devices/lab_pin.sym} 3780 -150 0 0 {name=l62 lab=VCAS}
 C {devices/lab_pin.sym} 3820 -180 0 0 {name=l63 lab=SP8}
 C {devices/lab_pin.sym} 3820 -150 0 0 {name=l64 lab=VDD}
 T {REFERENCE COPY} -300 20 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 110 0 0 {name=MR1 L=8 W=32 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -100 110 0 0 {name=MR1 L=8 W=32 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -154,7 +154,7 @@ C {devices/lab_pin.sym} -120 110 0 0 {name=l66 lab=G}
 C {devices/lab_pin.sym} -80 80 0 0 {name=l67 lab=VDD}
 C {devices/lab_pin.sym} -80 110 0 0 {name=l68 lab=VDD}
 T {I_ref copy, 8 units} -160 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 160 110 0 0 {name=MR2 L=8 W=32 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 160 110 0 0 {name=MR2 L=8 W=32 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -162,7 +162,7 @@ C {devices/lab_pin.sym} 180 140 0 0 {name=l69 lab=SR2}
 C {devices/lab_pin.sym} 140 110 0 0 {name=l70 lab=G}
 C {devices/lab_pin.sym} 180 80 0 0 {name=l71 lab=VDD}
 C {devices/lab_pin.sym} 180 110 0 0 {name=l72 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 420 110 0 0 {name=MR3 L=8 W=32 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 420 110 0 0 {name=MR3 L=8 W=32 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -170,7 +170,7 @@ C {devices/lab_pin.sym} 440 140 0 0 {name=l73 lab=SR3}
 C {devices/lab_pin.sym} 400 110 0 0 {name=l74 lab=G}
 C {devices/lab_pin.sym} 440 80 0 0 {name=l75 lab=VDD}
 C {devices/lab_pin.sym} 440 110 0 0 {name=l76 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 680 110 0 0 {name=MR4 L=8 W=32 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 680 110 0 0 {name=MR4 L=8 W=32 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -178,7 +178,7 @@ C {devices/lab_pin.sym} 700 140 0 0 {name=l77 lab=SR4}
 C {devices/lab_pin.sym} 660 110 0 0 {name=l78 lab=G}
 C {devices/lab_pin.sym} 700 80 0 0 {name=l79 lab=VDD}
 C {devices/lab_pin.sym} 700 110 0 0 {name=l80 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 940 110 0 0 {name=MR5 L=8 W=32 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 940 110 0 0 {name=MR5 L=8 W=32 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -186,7 +186,7 @@ C {devices/lab_pin.sym} 960 140 0 0 {name=l81 lab=SR5}
 C {devices/lab_pin.sym} 920 110 0 0 {name=l82 lab=G}
 C {devices/lab_pin.sym} 960 80 0 0 {name=l83 lab=VDD}
 C {devices/lab_pin.sym} 960 110 0 0 {name=l84 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 110 0 0 {name=MR6 L=8 W=32 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1200 110 0 0 {name=MR6 L=8 W=32 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -194,7 +194,7 @@ C {devices/lab_pin.sym} 1220 140 0 0 {name=l85 lab=SR6}
 C {devices/lab_pin.sym} 1180 110 0 0 {name=l86 lab=G}
 C {devices/lab_pin.sym} 1220 80 0 0 {name=l87 lab=VDD}
 C {devices/lab_pin.sym} 1220 110 0 0 {name=l88 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 110 0 0 {name=MR7 L=8 W=32 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1460 110 0 0 {name=MR7 L=8 W=32 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} 1480 140 0 0 {name=l89 lab=SR7}
 C {devices/lab_pin.sym} 1440 110 0 0 {name=l90 lab=G}
 C {devices/lab_pin.sym} 1480 80 0 0 {name=l91 lab=VDD}
 C {devices/lab_pin.sym} 1480 110 0 0 {name=l92 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1720 110 0 0 {name=MR8 L=8 W=32 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1720 110 0 0 {name=MR8 L=8 W=32 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -276,7 +276,7 @@ C {devices/lab_pin.sym} 3780 110 0 0 {name=l126 lab=VCAS}
 C {devices/lab_pin.sym} 3820 80 0 0 {name=l127 lab=SR8}
 C {devices/lab_pin.sym} 3820 110 0 0 {name=l128 lab=VDD}
 T {PEDESTAL} -300 280 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 370 0 0 {name=MD1 L=8 W=32 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -100 370 0 0 {name=MD1 L=8 W=32 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -295,7 +295,7 @@ C {devices/lab_pin.sym} 180 340 0 0 {name=l135 lab=SD}
 C {devices/lab_pin.sym} 180 370 0 0 {name=l136 lab=VDD}
 T {cascode} 100 300 0 0 0.2 0.2 {}
 T {DUMMIES} -300 540 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 630 0 0 {name=MX1 L=8 W=32 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -100 630 0 0 {name=MX1 L=8 W=32 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -304,7 +304,7 @@ C {devices/lab_pin.sym} -120 630 0 0 {name=l138 lab=VDD}
 C {devices/lab_pin.sym} -80 600 0 0 {name=l139 lab=VDD}
 C {devices/lab_pin.sym} -80 630 0 0 {name=l140 lab=VDD}
 T {array ends} -160 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 160 630 0 0 {name=MX2 L=8 W=32 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 160 630 0 0 {name=MX2 L=8 W=32 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

@@ -14,7 +14,7 @@ C {devices/ipin.sym} -400 -480 0 0 {name=p7 lab=VGR}
 C {devices/ipin.sym} -400 -460 0 0 {name=p8 lab=VCR}
 C {devices/ipin.sym} -400 -440 0 0 {name=p9 lab=VBN}
 T {BIAS J, 12 REF UNITS} 0 -760 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -700 0 0 {name=MJ1 L=8 W=32 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 -700 0 0 {name=MJ1 L=8 W=32 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 20 -630 0 1 {name=l6 lab=JU1}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l7 lab=VCR}
 C {devices/lab_pin.sym} 20 -600 0 1 {name=l8 lab=VDD}
 T {unit cascode} 90 -620 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 160 -700 0 0 {name=MJ2 L=8 W=32 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 160 -700 0 0 {name=MJ2 L=8 W=32 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 180 -570 0 1 {name=l13 lab=IO}
 C {devices/lab_pin.sym} 180 -630 0 1 {name=l14 lab=JU2}
 C {devices/lab_pin.sym} 140 -600 0 0 {name=l15 lab=VCR}
 C {devices/lab_pin.sym} 180 -600 0 1 {name=l16 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 320 -700 0 0 {name=MJ3 L=8 W=32 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 320 -700 0 0 {name=MJ3 L=8 W=32 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 340 -570 0 1 {name=l21 lab=IO}
 C {devices/lab_pin.sym} 340 -630 0 1 {name=l22 lab=JU3}
 C {devices/lab_pin.sym} 300 -600 0 0 {name=l23 lab=VCR}
 C {devices/lab_pin.sym} 340 -600 0 1 {name=l24 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 480 -700 0 0 {name=MJ4 L=8 W=32 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 480 -700 0 0 {name=MJ4 L=8 W=32 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 500 -570 0 1 {name=l29 lab=IO}
 C {devices/lab_pin.sym} 500 -630 0 1 {name=l30 lab=JU4}
 C {devices/lab_pin.sym} 460 -600 0 0 {name=l31 lab=VCR}
 C {devices/lab_pin.sym} 500 -600 0 1 {name=l32 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 640 -700 0 0 {name=MJ5 L=8 W=32 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 640 -700 0 0 {name=MJ5 L=8 W=32 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 660 -570 0 1 {name=l37 lab=IO}
 C {devices/lab_pin.sym} 660 -630 0 1 {name=l38 lab=JU5}
 C {devices/lab_pin.sym} 620 -600 0 0 {name=l39 lab=VCR}
 C {devices/lab_pin.sym} 660 -600 0 1 {name=l40 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -700 0 0 {name=MJ6 L=8 W=32 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 800 -700 0 0 {name=MJ6 L=8 W=32 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 820 -570 0 1 {name=l45 lab=IO}
 C {devices/lab_pin.sym} 820 -630 0 1 {name=l46 lab=JU6}
 C {devices/lab_pin.sym} 780 -600 0 0 {name=l47 lab=VCR}
 C {devices/lab_pin.sym} 820 -600 0 1 {name=l48 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 960 -700 0 0 {name=MJ7 L=8 W=32 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 960 -700 0 0 {name=MJ7 L=8 W=32 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} 980 -570 0 1 {name=l53 lab=IO}
 C {devices/lab_pin.sym} 980 -630 0 1 {name=l54 lab=JU7}
 C {devices/lab_pin.sym} 940 -600 0 0 {name=l55 lab=VCR}
 C {devices/lab_pin.sym} 980 -600 0 1 {name=l56 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 -700 0 0 {name=MJ8 L=8 W=32 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1120 -700 0 0 {name=MJ8 L=8 W=32 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 1140 -570 0 1 {name=l61 lab=IO}
 C {devices/lab_pin.sym} 1140 -630 0 1 {name=l62 lab=JU8}
 C {devices/lab_pin.sym} 1100 -600 0 0 {name=l63 lab=VCR}
 C {devices/lab_pin.sym} 1140 -600 0 1 {name=l64 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 -700 0 0 {name=MJ9 L=8 W=32 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -700 0 0 {name=MJ9 L=8 W=32 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -178,7 +178,7 @@ C {devices/lab_pin.sym} 1300 -570 0 1 {name=l69 lab=IO}
 C {devices/lab_pin.sym} 1300 -630 0 1 {name=l70 lab=JU9}
 C {devices/lab_pin.sym} 1260 -600 0 0 {name=l71 lab=VCR}
 C {devices/lab_pin.sym} 1300 -600 0 1 {name=l72 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 -700 0 0 {name=MJ10 L=8 W=32 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1440 -700 0 0 {name=MJ10 L=8 W=32 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -196,7 +196,7 @@ C {devices/lab_pin.sym} 1460 -570 0 1 {name=l77 lab=IO}
 C {devices/lab_pin.sym} 1460 -630 0 1 {name=l78 lab=JU10}
 C {devices/lab_pin.sym} 1420 -600 0 0 {name=l79 lab=VCR}
 C {devices/lab_pin.sym} 1460 -600 0 1 {name=l80 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -700 0 0 {name=MJ11 L=8 W=32 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -700 0 0 {name=MJ11 L=8 W=32 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -214,7 +214,7 @@ C {devices/lab_pin.sym} 1620 -570 0 1 {name=l85 lab=IO}
 C {devices/lab_pin.sym} 1620 -630 0 1 {name=l86 lab=JU11}
 C {devices/lab_pin.sym} 1580 -600 0 0 {name=l87 lab=VCR}
 C {devices/lab_pin.sym} 1620 -600 0 1 {name=l88 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 -700 0 0 {name=MJ12 L=8 W=32 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1760 -700 0 0 {name=MJ12 L=8 W=32 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -235,8 +235,8 @@ C {devices/lab_pin.sym} 1780 -600 0 1 {name=l96 lab=VDD}
 T {12 units make J = 1.5 I_ref} 1960 -720 0 0 0.25 0.25 {}
 T {MEMORY DEVICE, 2x2 COMMON CENTROID} 0 -460 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=MM1 L=4 W=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+ad="'W * 0.29 / 2'" pd="'W + 0.29'"
+as="'W * 0.29 / 2'" ps="'W + 0.29'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l97 lab=X}
@@ -245,8 +245,8 @@ C {devices/lab_pin.sym} -20 -300 0 0 {name=l99 lab=G}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l100 lab=VSS}
 T {Vov 0.3 V at 2.5 I_ref} 90 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 160 -300 0 0 {name=MM2 L=4 W=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+ad="'W * 0.29 / 2'" pd="'W + 0.29'"
+as="'W * 0.29 / 2'" ps="'W + 0.29'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 -330 0 1 {name=l101 lab=X}
@@ -254,8 +254,8 @@ C {devices/lab_pin.sym} 180 -270 0 1 {name=l102 lab=VSS}
 C {devices/lab_pin.sym} 140 -300 0 0 {name=l103 lab=G}
 C {devices/lab_pin.sym} 180 -300 0 1 {name=l104 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 320 -300 0 0 {name=MM3 L=4 W=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+ad="'W * 0.29 / 2'" pd="'W + 0.29'"
+as="'W * 0.29 / 2'" ps="'W + 0.29'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -330 0 1 {name=l105 lab=X}
@@ -263,15 +263,15 @@ C {devices/lab_pin.sym} 340 -270 0 1 {name=l106 lab=VSS}
 C {devices/lab_pin.sym} 300 -300 0 0 {name=l107 lab=G}
 C {devices/lab_pin.sym} 340 -300 0 1 {name=l108 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -300 0 0 {name=MM4 L=4 W=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+ad="'W * 0.29 / 2'" pd="'W + 0.29'"
+as="'W * 0.29 / 2'" ps="'W + 0.29'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -330 0 1 {name=l109 lab=X}
 C {devices/lab_pin.sym} 500 -270 0 1 {name=l110 lab=VSS}
 C {devices/lab_pin.sym} 460 -300 0 0 {name=l111 lab=G}
 C {devices/lab_pin.sym} 500 -300 0 1 {name=l112 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -420 0 0 {name=MC L=0.5 W=20 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 -420 0 0 {name=MC L=0.5 W=20 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -286,7 +286,7 @@ C {devices/lab_pin.sym} 700 -330 0 1 {name=l117 lab=G}
 C {devices/lab_pin.sym} 700 -270 0 1 {name=l118 lab=VSS}
 T {slows gm/C for injection and loop} 730 -310 0 0 0.25 0.25 {}
 T {BOOSTER} 0 -200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -120 0 0 {name=MB L=0.5 W=10 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -120 0 0 {name=MB L=0.5 W=10 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

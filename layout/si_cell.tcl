@@ -1,0 +1,434 @@
+drc off
+snap internal
+
+# PRIMITIVES
+# Coordinates are in microns on the 5 nm grid.
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# Metal1 takes its one-direction overlap along the shape it lands on: v on a source or drain
+# column, h on a gate strip or a ring side. Metal2 always takes it north and south.
+proc via1 {x y {direction v}} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    if {$direction eq "v"} {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    } else {
+        rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    }
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+}
+
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m3 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
+    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+}
+
+proc pin {name layer x y {port 1}} {
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c $layer
+    if {$port} {port make}
+}
+
+# DEVICE CELLS
+# One cell for each device size, drawn by the kit's generator with its guard ring and centred
+# on its origin. The sizes kept with it repeat the generator's own arithmetic: contact pitch
+# l + 0.29, ring 0.425 um outside the outer columns unless widened to make room for a gate
+# via. Ring vias cover 70% of the top and bottom sides, because at 100% they meet the side
+# vias at the corners.
+array set geometry {}
+
+proc device {cell generator type w l nf {x_to_guard 0.425}} {
+    global geometry
+    set gate_offset [expr {$type eq "n" ? 0.275 : 0.32}]
+    set pitch [expr {$l + 0.29}]
+    set core_x [expr {$nf * $pitch + 0.29}]
+    set core_y [expr {$w + 2 * $gate_offset + 0.33}]
+    set geometry($cell) [dict create nf $nf pitch $pitch \
+        gate [expr {$w / 2.0 + $gate_offset}] \
+        hw [expr {$core_x / 2.0 + $x_to_guard}] hh [expr {$core_y / 2.0 + 0.345}]]
+
+    cellname create $cell
+    load $cell
+    box values 0 0 0 0
+    set parameters [sky130::${generator}_defaults]
+    foreach {key value} [list w $w l $l nf $nf guard 1 viagl 100 viagr 100 viagt 70 viagb 70] {
+        dict set parameters $key $value
+    }
+    if {$x_to_guard != 0.425} {
+        dict set parameters set_x_to_guard $x_to_guard
+    }
+    sky130::${generator}_draw $parameters
+}
+
+proc size {cell key} {
+    global geometry
+    return [dict get $geometry($cell) $key]
+}
+
+# x of source or drain column k, counted from the left
+proc column {cell k} {
+    return [expr {($k - [size $cell nf] / 2.0) * [size $cell pitch]}]
+}
+
+# x of gate finger i
+proc finger {cell i} {
+    return [expr {($i - ([size $cell nf] - 1) / 2.0) * [size $cell pitch]}]
+}
+
+device si_cell_pj sky130_fd_pr__pfet_01v8 p 16 8 2               ;# MJ1 to MJ12
+device si_cell_pjc sky130_fd_pr__pfet_01v8 p 16 1 1              ;# MJC1 to MJC12
+device si_cell_pbl sky130_fd_pr__pfet_01v8 p 8 2 2               ;# MBL and MBM
+device si_cell_psw sky130_fd_pr__pfet_01v8_lvt p 0.75 0.35 1 1.1 ;# MSP1, MSP2, MDP
+device si_cell_pio sky130_fd_pr__pfet_01v8_lvt p 4 0.35 1 1.1    ;# MOP, MPP
+device si_cell_pinv sky130_fd_pr__pfet_01v8 p 1 0.15 1 1.1
+device si_cell_nm sky130_fd_pr__nfet_01v8 n 4 4 4                ;# MM1 to MM4 and dummies
+device si_cell_nc sky130_fd_pr__nfet_01v8 n 10 0.5 2 1.2         ;# MC
+device si_cell_nb sky130_fd_pr__nfet_01v8_lvt n 5 0.5 2 1.2      ;# MB
+device si_cell_nbn sky130_fd_pr__nfet_01v8 n 2 2 1               ;# MBN
+device si_cell_nsw sky130_fd_pr__nfet_01v8_lvt n 0.75 0.15 1 1.1 ;# MSN1, MSN2
+device si_cell_ndum sky130_fd_pr__nfet_01v8_lvt n 0.79 0.15 1 1.1 ;# MDN
+device si_cell_nio sky130_fd_pr__nfet_01v8_lvt n 4 0.15 1 1.1    ;# MON, MPN
+device si_cell_ninv sky130_fd_pr__nfet_01v8 n 0.42 0.15 1 1.1
+
+cellname create si_cell_cap
+load si_cell_cap
+box values 0 0 0 0
+set parameters [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+dict set parameters w 16
+dict set parameters l 16
+sky130::sky130_fd_pr__cap_mim_m3_1_draw $parameters
+
+# FLOORPLAN
+# The J array sits on top. The PMOS row hangs from its bottom ring side at y_pmos and the
+# NMOS row stands on the VSS rail at y = 0, so every ring in a row shares that side. Between
+# the rows run one metal3 track per net, G lowest and IO highest. Each terminal reaches its
+# track on a metal2 stub: PMOS terminals leave downwards, NMOS terminals upwards, and the
+# device positions keep stubs of different nets 0.45 um apart.
+cellname create si_cell_draft
+load si_cell_draft
+
+set y_pmos 31.0
+set x_array 12.0
+set unit_pitch 20.15
+set row_pitch 17.66
+set nets {IO BUS VPARK ON ON_B SMP SMP_B SMP_DELAYED SMP_DELAYED_B SMP_LATE VBN PB BO X G}
+set index 0
+foreach net $nets {
+    set track($net) [expr {21.8 - 0.7 * $index}]
+    set span($net) {}
+    incr index
+}
+
+proc place {cell x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cell child 0 0
+}
+
+proc pmos {cell x} {
+    global y_pmos
+    set y [expr {$y_pmos - [size $cell hh]}]
+    place $cell $x $y
+    return $y
+}
+
+proc nmos {cell x} {
+    set y [size $cell hh]
+    place $cell $x $y
+    return $y
+}
+
+proc stub {net x y {direction v}} {
+    global track span
+    via1 $x $y $direction
+    set y_track $track($net)
+    rect m2 [expr {$x - 0.13}] [expr {min($y, $y_track)}] [expr {$x + 0.13}] [expr {max($y, $y_track)}]
+    via2 $x $y_track
+    lappend span($net) $x
+}
+
+# A small device's gate leaves on one strip (side 1 top, -1 bottom), lengthened sideways
+# (direction -1 left, 1 right) past the columns to its via. The unused strip is widened to
+# metal1's minimum area, which the generator's strip misses below l = 0.5.
+proc gate_exit {cell x y net side direction} {
+    set gate [expr {$y + $side * [size $cell gate]}]
+    set other [expr {$y - $side * [size $cell gate]}]
+    set reach [expr {[size $cell hw] - 0.665}]
+    set x_end [expr {$x + $direction * ($reach + 0.16)}]
+    rect m1 [expr {min($x, $x_end)}] [expr {$gate - 0.115}] [expr {max($x, $x_end)}] [expr {$gate + 0.115}]
+    rect m1 [expr {$x - 0.2}] [expr {$other - 0.115}] [expr {$x + 0.2}] [expr {$other + 0.115}]
+    stub $net [expr {$x + $direction * $reach}] $gate h
+}
+
+proc source_to_ring {cell x y bottom top} {
+    set ring [expr {$x - [size $cell hw] + 0.115}]
+    set column [expr {$x + [column $cell 0] - 0.115}]
+    rect m1 $ring [expr {$y + $bottom}] $column [expr {$y + $top}]
+}
+
+# CURRENT SOURCE J
+# A unit is MJ (two fingers, drain JU in the middle) and MJC, whose rings share a side. MJ
+# sources go to the ring on metal1. VGR is taken from MJ's top strips and VCR from MJC's
+# bottom strip onto metal2 lines along each row. IO leaves MJC's drain on a metal3 line over
+# the column, which keeps it off the gate lines.
+proc current_unit {x y} {
+    set x_cascode [expr {$x + 10.075}]
+    place si_cell_pj $x $y
+    place si_cell_pjc $x_cascode $y
+
+    rect m1 [expr {$x - 8.745}] [expr {$y - 7.5}] [expr {$x - 8.405}] [expr {$y + 7.5}]
+    rect m1 [expr {$x + 8.405}] [expr {$y - 7.5}] [expr {$x + 8.745}] [expr {$y + 7.5}]
+
+    set x_source [expr {$x_cascode + [column si_cell_pjc 0]}]
+    via1 $x [expr {$y + 2}]
+    via1 $x_source [expr {$y + 2}]
+    rect m2 [expr {$x - 0.13}] [expr {$y + 1.84}] [expr {$x_source + 0.13}] [expr {$y + 2.16}]
+
+    set gate [size si_cell_pj gate]
+    via1 [expr {$x_cascode + [column si_cell_pjc 1]}] [expr {$y - 2}]
+    via2 [expr {$x_cascode + [column si_cell_pjc 1]}] [expr {$y - 2}]
+    via1 [expr {$x + [finger si_cell_pj 0]}] [expr {$y + $gate}] h
+    via1 [expr {$x + [finger si_cell_pj 1]}] [expr {$y + $gate}] h
+    via1 $x_cascode [expr {$y - $gate}] h
+}
+
+set collector(VGR) 0.5
+set collector(VCR) 1.3
+set x_last [expr {$x_array + 3 * $unit_pitch}]
+set gate_j [size si_cell_pj gate]
+set end(VGR) [expr {$x_last + [finger si_cell_pj 1] + 0.13}]
+set end(VCR) [expr {$x_last + 10.075 + 0.13}]
+for {set row 0} {$row < 3} {incr row} {
+    set y [expr {$y_pmos + [size si_cell_pj hh] + $row * $row_pitch}]
+    for {set unit 0} {$unit < 4} {incr unit} {
+        current_unit [expr {$x_array + $unit * $unit_pitch}] $y
+    }
+    set line(VGR,$row) [expr {$y + $gate_j}]
+    set line(VCR,$row) [expr {$y - $gate_j}]
+    set line(IO,$row) [expr {$y - 2}]
+    foreach net {VGR VCR} {
+        rect m2 $collector($net) [expr {$line($net,$row) - 0.16}] $end($net) [expr {$line($net,$row) + 0.16}]
+        via2 $collector($net) $line($net,$row)
+    }
+}
+
+# Side strips of rings stacked in a column stop short of the band they share, so they are
+# joined over the whole array.
+for {set side 0} {$side < 9} {incr side} {
+    set x [expr {$x_array - 8.86 + ($side / 2) * $unit_pitch + ($side % 2) * 17.72}]
+    rect m1 [expr {$x - 0.115}] [expr {$y_pmos - 0.115}] [expr {$x + 0.115}] [expr {$y_pmos + 3 * $row_pitch + 0.115}]
+}
+
+foreach net {VGR VCR} {
+    rect m3 [expr {$collector($net) - 0.2}] [expr {$line($net,0) - 0.165}] [expr {$collector($net) + 0.2}] [expr {$line($net,2) + 0.165}]
+}
+for {set unit 0} {$unit < 4} {incr unit} {
+    set x [expr {$x_array + $unit * $unit_pitch + 10.075 + [column si_cell_pjc 1]}]
+    rect m3 [expr {$x - 0.2}] [expr {$track(IO) - 0.165}] [expr {$x + 0.2}] [expr {$line(IO,2) + 0.165}]
+    lappend span(IO) $x
+}
+
+# INVERTERS
+# The NMOS half sits 1.7 um right of the PMOS half so that their stubs interleave.
+proc inverter {x input output} {
+    set y [pmos si_cell_pinv $x]
+    gate_exit si_cell_pinv $x $y $input -1 -1
+    source_to_ring si_cell_pinv $x $y -0.5 0.5
+    stub $output [expr {$x + [column si_cell_pinv 1]}] $y
+
+    set x [expr {$x + 1.7}]
+    set y [nmos si_cell_ninv $x]
+    gate_exit si_cell_ninv $x $y $input 1 -1
+    source_to_ring si_cell_ninv $x $y -0.21 0.16
+    stub $output [expr {$x + [column si_cell_ninv 1]}] $y
+}
+
+set index 0
+foreach {input output} {SMP SMP_B SMP_B SMP_DELAYED SMP_DELAYED SMP_DELAYED_B SMP_DELAYED_B SMP_LATE ON ON_B} {
+    inverter [expr {5.0 + 3.4 * $index}] $input $output
+    incr index
+}
+
+# BOOSTER
+# MBL and MBM share their source column; MBM's drain joins the gate strips.
+set x 40.6
+set y [pmos si_cell_pbl $x]
+rect m1 [expr {$x + 2.0}] [expr {$y + 3.9}] [expr {$x + 2.405}] [expr {$y + 4.435}]
+rect m1 [expr {$x - 0.165}] [expr {$y + 4.205}] [expr {$x + 0.165}] [expr {$y + 4.435}]
+via1 $x [expr {$y + 2}]
+rect m2 [expr {$x - 0.13}] [expr {$y + 2}] [expr {$x + 0.13}] $y_pmos
+via1 $x $y_pmos
+stub BO [expr {$x + [column si_cell_pbl 0]}] [expr {$y - 3.5}]
+stub PB [expr {$x + [column si_cell_pbl 2]}] [expr {$y - 3.5}]
+
+# MBN
+set x 24.25
+set y [nmos si_cell_nbn $x]
+rect m1 [expr {$x - 1.6}] [expr {$y - 0.9}] [expr {$x - 1.26}] [expr {$y + 0.9}]
+stub VBN [expr {$x - 0.5}] [expr {$y + [size si_cell_nbn gate]}] h
+stub PB [expr {$x + [column si_cell_nbn 1]}] $y
+
+# MB, sources on both outer columns
+set x 35.97
+set y [nmos si_cell_nb $x]
+set gate [expr {$y + [size si_cell_nb gate]}]
+rect m1 [expr {$x - 1.51}] [expr {$gate - 0.115}] [expr {$x + 0.165}] [expr {$gate + 0.115}]
+rect m1 [expr {$x - 2.02}] [expr {$y - 2.3}] [expr {$x - 0.905}] [expr {$y + 2.3}]
+rect m1 [expr {$x + 0.905}] [expr {$y - 2.3}] [expr {$x + 2.02}] [expr {$y + 2.3}]
+stub X [expr {$x - 1.35}] $gate h
+stub BO $x $y
+
+# MC, drain IO in the middle
+set x 41.01
+set y [nmos si_cell_nc $x]
+set gate [expr {$y + [size si_cell_nc gate]}]
+rect m1 [expr {$x - 0.165}] [expr {$gate - 0.115}] [expr {$x + 1.51}] [expr {$gate + 0.115}]
+stub X [expr {$x + [column si_cell_nc 0]}] $y
+stub IO $x $y
+stub X [expr {$x + [column si_cell_nc 2]}] $y
+stub BO [expr {$x + 1.35}] $gate h
+
+# MEMORY DEVICE
+# Two rows of dummy, MM, MM, dummy with a shared ring side, so the four MM fingers are placed
+# about one centre. Outer columns and dummy gates go to the ring on metal1, inner sources on
+# short metal2 stubs. G and X run up through both rows on metal2 to their tracks.
+set x_memory 53.065
+set y_lower [size si_cell_nm hh]
+set y_shared [expr {2 * [size si_cell_nm hh]}]
+set y_upper [expr {3 * [size si_cell_nm hh]}]
+set y_top [expr {4 * [size si_cell_nm hh]}]
+set gate_m [size si_cell_nm gate]
+foreach y [list $y_lower $y_upper] {
+    place si_cell_nm $x_memory $y
+}
+
+foreach side {-1 1} {
+    set ring [expr {$x_memory + $side * [size si_cell_nm hw]}]
+    rect m1 [expr {$ring - 0.115}] -0.115 [expr {$ring + 0.115}] [expr {$y_top + 0.115}]
+    foreach y [list $y_lower $y_upper] {
+        set column_x [expr {$x_memory + $side * [column si_cell_nm 4]}]
+        set ring_x [expr {$ring - $side * 0.115}]
+        rect m1 [expr {min($column_x, $ring_x)}] [expr {$y - 1.8}] [expr {max($column_x, $ring_x)}] [expr {$y + 1.8}]
+    }
+
+    set x_outer [expr {$x_memory + $side * 8.0}]
+    set x_inner [expr {$x_memory + $side * 5.0}]
+    rect m1 [expr {min($x_outer, $x_inner)}] [expr {$y_lower + $gate_m + 0.115}] [expr {max($x_outer, $x_inner)}] [expr {$y_shared - 0.115}]
+    rect m1 [expr {min($x_outer, $x_inner)}] [expr {$y_shared + 0.115}] [expr {max($x_outer, $x_inner)}] [expr {$y_upper - $gate_m - 0.115}]
+
+    set x_source [expr {$x_memory + $side * [column si_cell_nm 3]}]
+    via1 $x_source $y_lower
+    via1 $x_source 0 h
+    rect m2 [expr {$x_source - 0.13}] 0 [expr {$x_source + 0.13}] $y_lower
+    via1 $x_source $y_upper
+    via1 $x_source $y_top h
+    rect m2 [expr {$x_source - 0.13}] $y_upper [expr {$x_source + 0.13}] $y_top
+
+    set x_gate [expr {$x_memory + $side * [finger si_cell_nm 2]}]
+    via1 $x_gate [expr {$y_upper + $gate_m}] h
+    stub G $x_gate [expr {$y_lower + $gate_m}] h
+}
+via1 $x_memory $y_upper
+stub X $x_memory $y_lower
+
+# GATE SWITCH
+# Each half reads MSx1, dummy, MSx2 from left to right. G is in the middle, where both of
+# the dummy's columns are.
+proc switch_half {cell dummy x y_of gate_net dummy_net exit} {
+    set y [$y_of $cell $x]
+    gate_exit $cell $x $y $gate_net $exit -1
+    stub IO [expr {$x + [column $cell 0]}] $y
+    stub G [expr {$x + [column $cell 1]}] $y
+
+    set x [expr {$x + 3.6}]
+    set y [$y_of $dummy $x]
+    gate_exit $dummy $x $y $dummy_net $exit -1
+    rect m1 [expr {$x + [column $dummy 0] - 0.115}] [expr {$y - 0.2}] [expr {$x + [column $dummy 1] + 0.115}] [expr {$y + 0.2}]
+    stub G $x $y
+
+    set x [expr {$x + 3.6}]
+    set y [$y_of $cell $x]
+    gate_exit $cell $x $y $gate_net $exit 1
+    stub G [expr {$x + [column $cell 0]}] $y
+    stub IO [expr {$x + [column $cell 1]}] $y
+}
+
+switch_half si_cell_nsw si_cell_ndum 64.45 nmos SMP_DELAYED SMP_DELAYED_B 1
+switch_half si_cell_psw si_cell_psw 62.65 pmos SMP_DELAYED_B SMP_LATE -1
+
+# IO CHANGEOVER
+proc changeover {cell x y_of gate_net outer_net exit} {
+    set y [$y_of $cell $x]
+    gate_exit $cell $x $y $gate_net $exit -1
+    stub $outer_net [expr {$x + [column $cell 0]}] $y
+    stub IO [expr {$x + [column $cell 1]}] $y
+}
+
+changeover si_cell_nio 28.2 nmos ON BUS 1      ;# MON
+changeover si_cell_nio 31.6 nmos ON_B VPARK 1  ;# MPN
+changeover si_cell_pio 29.9 pmos ON_B BUS -1   ;# MOP
+changeover si_cell_pio 33.5 pmos ON VPARK -1   ;# MPP
+
+# HOLD CAPACITOR
+# Above the memory device, over the PMOS row. Its plate must stay 1.34 um from any other
+# metal3, which sets y_cap above the IO track and x_cap clear of the IO lines. The top plate comes down to the G track on
+# metal4, and the bottom plate's metal4 strip to the memory device's upper ring side.
+set x_cap [expr {$x_memory + 0.3}]
+set y_cap 31.5
+place si_cell_cap $x_cap $y_cap
+
+set x_drop 52.0
+rect m4 [expr {$x_drop - 0.25}] $track(G) [expr {$x_drop + 0.25}] [expr {$y_cap - 7.3}]
+via3 $x_drop $track(G)
+lappend span(G) $x_drop
+
+set x_strip [expr {$x_cap + 8.67}]
+set x_tie 59.0
+rect m4 [expr {$x_strip - 0.24}] [expr {$y_top - 0.24}] [expr {$x_strip + 0.24}] [expr {$y_cap - 8.0}]
+rect m4 $x_tie [expr {$y_top - 0.24}] [expr {$x_strip + 0.24}] [expr {$y_top + 0.24}]
+via3 $x_tie $y_top
+via2 $x_tie $y_top
+rect m3 [expr {$x_tie - 0.25}] [expr {$y_top - 0.25}] [expr {$x_tie + 0.25}] [expr {$y_top + 0.25}]
+via1 $x_tie $y_top h
+
+# TRACKS AND PORTS
+foreach net {BUS VPARK ON SMP VBN} {
+    lappend span($net) 0.4
+}
+foreach net $nets {
+    set xs [lsort -real $span($net)]
+    rect m3 [expr {[lindex $xs 0] - 0.165}] [expr {$track($net) - 0.165}] [expr {[lindex $xs end] + 0.165}] [expr {$track($net) + 0.165}]
+}
+
+rect m1 3.4 -0.115 [expr {$x_memory + 19.5}] 0.115
+
+pin VDD m1 [expr {$x_array - 8.86}] [expr {$y_pmos + 2 * $row_pitch + 8.83}]
+pin VSS m1 3.6 0
+foreach net {BUS VPARK ON SMP VBN} {
+    pin $net m3 0.5 $track($net)
+}
+pin VGR m3 $collector(VGR) $line(VGR,1)
+pin VCR m3 $collector(VCR) $line(VCR,1)
+pin IO m3 [lindex [lsort -real $span(IO)] 0] $track(IO) 0
+pin G m3 $x_drop $track(G) 0
+pin X m3 $x_memory $track(X) 0
+
+# FLAT OUTPUT
+# Neighbouring rings overlap, and Magic accepts overlapping contacts only within one cell.
+select top cell
+flatten si_cell
+load si_cell
+gds write si_cell
+quit -noprompt
