@@ -18,20 +18,21 @@
 * SUPPLY
 vsupply vdd 0 {vdd}
 
-* BIAS
-xbias vdd 0 vbp vcr vbn vbnc bias
+.include $ROOT/spice/vi_ref.sp
 
-* REFERENCE FIXTURE
-* I_ref at the corner is 0.64 V across a 25 kOhm res_high_po. One ref unit and its cascode
-* carry I_ref/8, and VGR follows them through an ideal buffer, because the reference loop
-* holds VGR far stiffer than one unit could.
-vreference rtop 0 0.64
-vref_meter rtop rfix 0
-xrfix rfix 0 0 sky130_fd_pr__res_high_po w=1.41 l=108
-xunit unit gate vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xcasc gate vcr unit vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-bunit gate 0 i=i(vref_meter)/8
-egate vgr 0 gate 0 1
+* SOURCES
+* Every bias line, VGR and VCR come from the product's bias and reference loop, and the
+* reference stays steered to VPARK, as in a compare phase with b = 0.
+vreference refsrc 0 0.64
+rreference refsrc vref 1k
+
+* RESIDUE FIXTURE SCALE
+* The residue fixture below sets a known previous residue, level times I_ref. I_ref at the
+* corner is 0.64 V across a 25 kOhm res_high_po of the core's size; the fixture need only be
+* close, because every decision is filed against the current measured at the comparator.
+vscale scale_top 0 0.64
+vref_meter scale_top scale_mid 0
+xrscale scale_mid 0 0 sky130_fd_pr__res_high_po w=1.41 l=108
 
 * STIMULUS
 * The residue fixture stands in for I_ref and the residue sources. It starts only after
@@ -51,8 +52,8 @@ vcontrol src 0 pwl(0 {level0*vdd} {t1} {level0*vdd} {t1+edge} {(1-level0)*vdd}
 rcontrol src out 50
 .ends
 
-* H is parked through the compare phase and is left out. A and B sample on VPARK through the
-* first half of the preset, so their gates start defined. Gate switches close 4 ns after their
+* H and both sources are parked throughout. Every cell samples on VPARK through the first half
+* of the preset, so each memory gate starts defined. Gate switches close 4 ns after their
 * phase starts and open at its middle.
 xa_on a_on cmp_control t1={preset} t2={preset+period} t3={t_compare}
 xa_smp a_smp cmp_control level0=1 t1={preset/2} t2={preset+4n} t3={preset+period/2}
@@ -61,19 +62,27 @@ xb_smp b_smp cmp_control level0=1 t1={preset/2} t2={preset+period+4n} t3={preset
 xcmp_on cmp_on cmp_control level0=1 t1={preset} t2={t_compare+1n}
 xcmp_rst cmp_rst cmp_control t1={preset} t2={t_compare}
 xcmp_strobe cmp_strobe cmp_control t1={preset/2} t2={preset} t3={t_strobe}
+vref_on ref_on 0 0
+vped_on ped_on 0 0
 
 * DEVICE UNDER TEST
+* The core less the input converter and H, which sit on VPARK throughout a compare phase and
+* only cost time here. Their switches' load on the bus and the wiring are estimates.
+xbias vdd 0 vbp vbpc vbn vbnc bias
+xres 0 rin rref res_pair
+xvref vdd 0 vref rref bus vpark ref_on ped_on vgr vcr vbp vbpc vbn vbnc vi_ref
 xa vdd 0 bus vpark a_on a_smp vgr vcr vbn si_cell
 xb vdd 0 bus vpark b_on b_smp vgr vcr vbn si_cell
 xpark vdd 0 vpark vbn park
 vprobe bus cmpin 0
 xcmp vdd 0 cmpin cmp_on cmp_rst cmp_strobe out vbn comp
-
-* LOAD
-* The three source outputs that are off the bus and the bus wiring are estimates.
-csources bus 0 45f
+csources bus 0 30f
 cbus bus 0 60f
 cpark vpark 0 60f
+cgr vgr 0 40f
+ccr vcr 0 40f
+
+* LOAD
 xmlp outb out vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmln outb out 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cout out 0 5f

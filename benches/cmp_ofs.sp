@@ -11,9 +11,10 @@ adc8 comparator offset after real P2 to P3 transitions
 * CONTROL
 * Every run is one compare phase with one strobe, and its decision is filed against the input
 * current measured over the 20 ns before the strobe, since the held cells and the bus take part
-* of any change in the fixture. The first run has no fixture current and the second aims at
-* zero input. After r = I_ref the first run aims at the threshold found after r = 0. Later runs
-* step from the last decision, 8 nA first and twice as far each time, until the decision flips,
+* of any change in the fixture. The first run after r = 0 has no fixture current, and the
+* first after r = I_ref starts from the threshold found after r = 0. The held cells move the
+* input by some hundred nA between the two states, so the second run of each aims again from
+* the current that the first one measured. Later runs step from the last decision, 8 nA first and twice as far each time, until the decision flips,
 * and then bisect to 5 nA. A run left undecided 25 ns after the strobe inside the bracket is
 * taken as the threshold itself.
 .control
@@ -33,6 +34,7 @@ let slope = 1
 let previous = 0
 while previous < 2
   alterparam level = $&previous
+  let slope = 1
   let have_lo = 0
   let have_hi = 0
   let lo = 0
@@ -58,14 +60,8 @@ while previous < 2
         end
       end
       if stepping = 1
-        let first_aim = 0
         if run = 1
-          if previous = 0
-            let first_aim = 1
-          end
-        end
-        if first_aim = 1
-          let target = 0
+          let target = target_start
         else
           let upward = have_lo
           if have_lo + have_hi = 2
@@ -145,7 +141,7 @@ while previous < 2
     end
 
     if run > 0
-      if abs(delta_now - d_last) > 2n
+      if abs(delta_now - d_last) > 20n
         let slope = (i_now - i_last)/(delta_now - d_last)
         if slope < 0.3
           let slope = 0.3

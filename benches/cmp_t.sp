@@ -33,6 +33,7 @@ let slope = 1
 let previous = 0
 while previous < 2
   alterparam level = $&previous
+  let slope = 1
   let have_lo = 0
   let have_hi = 0
   let lo = 0
@@ -58,14 +59,8 @@ while previous < 2
         end
       end
       if stepping = 1
-        let first_aim = 0
         if run = 1
-          if previous = 0
-            let first_aim = 1
-          end
-        end
-        if first_aim = 1
-          let target = 0
+          let target = target_start
         else
           let upward = have_lo
           if have_lo + have_hi = 2
@@ -145,7 +140,7 @@ while previous < 2
     end
 
     if run > 0
-      if abs(delta_now - d_last) > 2n
+      if abs(delta_now - d_last) > 20n
         let slope = (i_now - i_last)/(delta_now - d_last)
         if slope < 0.3
           let slope = 0.3
@@ -240,7 +235,7 @@ while previous < 2
       if t_now < $&t_strobe
         let crossed = 0
       end
-      if abs(delta_now - d_last) > 2n
+      if abs(delta_now - d_last) > 20n
         let slope = (i_now - i_last)/(delta_now - d_last)
         if slope < 0.3
           let slope = 0.3

@@ -1,4 +1,4 @@
-adc8 front end: offset and gain from VIN to the first residue
+adc8 offset and gain from VIN to the first residue, with the comparator's threshold
 
 * PARAMETERS
 * Bench-driven phases, one per 250 ns, with the gate switch closed for the first half:
@@ -14,11 +14,16 @@ adc8 front end: offset and gain from VIN to the first residue
 .param t_settle=2u
 .param t_sequence={8*period}
 .param t_second={t_settle+t_sequence+1u}
-.param t_stop={t_second+t_sequence}
+.param t_compare_start={t_second+t_sequence}
+.param compare_cycle={3*period}
+.param t_stop={t_compare_start+10*compare_cycle}
 .csparam t_stop={t_stop}
+.csparam t_compare_start={t_compare_start}
+.csparam compare_cycle={compare_cycle}
 .csparam t_first={t_settle}
 .csparam t_second={t_second}
 .csparam period_cs={period}
+.csparam vdd_cs={vdd}
 
 .include $ROOT/spice/vi_in.sp
 .include $ROOT/spice/vi_ref.sp
@@ -34,7 +39,7 @@ vreference refsrc 0 {vref_level}
 rreference refsrc vref 1k
 
 * PHASE CONTROLS
-* Up to three windows a control, repeated in both sequences. A window starts at phase s,
+* Up to three windows a control, repeated in both front-end sequences. A window starts at phase s,
 * lasts w periods (0.5 for a gate switch) and is present when a is 1. Windows come in order
 * of s, and unused ones sit at the end of the sequence with a = 0.
 .subckt fe_control out s1=1 w1=1 a1=1 s2=7 w2=0.25 a2=0 s3=7.5 w3=0.25 a3=0
@@ -55,60 +60,187 @@ rcontrol src out 50
 .ends
 xin_on in_on fe_control s1=1
 xped_on ped_on fe_control s1=2
-xa_on a_on fe_control s1=1 w1=3 s2=5 w2=1 a2=1
-xa_smp a_smp fe_control s1=1 w1=0.5 s2=3 w2=0.5 a2=1
+xa_on a_on_fe fe_control s1=1 w1=3 s2=5 w2=1 a2=1
+xa_smp a_smp_fe fe_control s1=1 w1=0.5 s2=3 w2=0.5 a2=1
 xh_on h_on fe_control s1=2 w1=3
 xh_smp h_smp fe_control s1=2 w1=0.5
-xb_on b_on fe_control s1=4 w1=2
-xb_smp b_smp fe_control s1=4 w1=0.5
+xb_on b_on_fe fe_control s1=4 w1=2
+xb_smp b_smp_fe fe_control s1=4 w1=0.5
 xref_on ref_on fe_control s1=5 w1=2
 xmeter_on meter_on fe_control s1=5 w1=2
-vcmp_on cmp_on 0 0
-vcmp_rst cmp_rst 0 {vdd}
-vcmp_strobe cmp_strobe 0 0
+
+* COMPARATOR THRESHOLD CONTROLS
+* After both front-end sequences come ten compare cycles of three phases: A samples the
+* fixture's previous residue, B samples it, then A, B and the comparator share the bus and the
+* fixture adds 2 r and a test current. A window of a cycle starts at phase s and ends at phase
+* e, and the waveform repeats every cycle from t_compare_start. Its source sits in series with
+* the front-end control, which is steady by then.
+.subckt compare_control out front s=0 e=1 a=1
+vcycle out front pwl(0 0 {s*period+1n} 0 {s*period+1n+edge} {a*vdd} {e*period} {a*vdd}
++ {e*period+edge} 0 {compare_cycle} 0) r=0 td={t_compare_start}
+.ends
+xa_on_sample a_on a_on_joined compare_control s=0 e=1
+xa_on_compare a_on_joined a_on_fe compare_control s=2 e=2.98
+xa_smp_compare a_smp a_smp_fe compare_control s=0.016 e=0.5
+xb_on_compare b_on b_on_fe compare_control s=1 e=2.98
+xb_smp_compare b_smp b_smp_fe compare_control s=1.016 e=1.5
+* A preset decision in the first 80 ns leaves the comparator's output latch defined, which the
+* operating point does not.
+vcmp_on_front cmp_on_front 0 pwl(0 {vdd} 80n {vdd} 82n 0)
+xcmp_on_compare cmp_on cmp_on_front compare_control s=2.004 e=2.98
+* The reset is released only in each compare phase, with the comparator on the bus.
+vcmp_rst_front cmp_rst_front 0 pwl(0 0 80n 0 82n {vdd})
+xcmp_rst_compare cmp_rst cmp_rst_front compare_control s=2 e=2.98 a=-1
+vcmp_strobe_front cmp_strobe_front 0 pwl(0 0 40n 0 42n {vdd} 80n {vdd} 82n 0)
+xcmp_strobe_compare cmp_strobe cmp_strobe_front compare_control s=2.5 e=2.98
+
+* THRESHOLD FIXTURE
+* The previous residue is I_ref/2, the one every decision near its threshold follows. The test
+* current steps from -56.25 to +56.25 nA over the ten cycles. I_ref for the fixture comes from
+* 0.64 V across a 25 kOhm res_high_po of the core's size; each decision is filed against the
+* current measured at the comparator, so the fixture need only be close.
+.param test_step=12.5n
+vscale scale_top 0 {vref_level}
+vscale_meter scale_top scale_mid 0
+xrscale scale_mid 0 0 sky130_fd_pr__res_high_po w=1.41 l=108
+* The fixture starts after A has joined the bus and ends before A and B leave it, because the
+* bus has no other DC path then.
+vshape_sample shape_sample 0 pwl(0 0 4n 0 {4n+edge} 1 {2*period} 1 {2*period+edge} 0
++ {compare_cycle} 0) r=0 td={t_compare_start}
+vshape_compare shape_compare 0 pwl(0 0 {2*period} 0 {2*period+edge} 1 {2.9*period} 1
++ {2.9*period+edge} 0 {compare_cycle} 0) r=0 td={t_compare_start}
+vtest test 0 pwl(0 {-4.5*test_step}
++ {t_compare_start+1*compare_cycle} {-4.5*test_step} {t_compare_start+1*compare_cycle+edge} {-3.5*test_step}
++ {t_compare_start+2*compare_cycle} {-3.5*test_step} {t_compare_start+2*compare_cycle+edge} {-2.5*test_step}
++ {t_compare_start+3*compare_cycle} {-2.5*test_step} {t_compare_start+3*compare_cycle+edge} {-1.5*test_step}
++ {t_compare_start+4*compare_cycle} {-1.5*test_step} {t_compare_start+4*compare_cycle+edge} {-0.5*test_step}
++ {t_compare_start+5*compare_cycle} {-0.5*test_step} {t_compare_start+5*compare_cycle+edge} {0.5*test_step}
++ {t_compare_start+6*compare_cycle} {0.5*test_step} {t_compare_start+6*compare_cycle+edge} {1.5*test_step}
++ {t_compare_start+7*compare_cycle} {1.5*test_step} {t_compare_start+7*compare_cycle+edge} {2.5*test_step}
++ {t_compare_start+8*compare_cycle} {2.5*test_step} {t_compare_start+8*compare_cycle+edge} {3.5*test_step}
++ {t_compare_start+9*compare_cycle} {3.5*test_step} {t_compare_start+9*compare_cycle+edge} {4.5*test_step})
+vshape_preset shape_preset 0 pwl(0 0 8n 0 10n 1 80n 1 82n 0)
+bfix 0 bus i=-2u*v(shape_preset) + 0.5*i(vscale_meter)*(v(shape_sample) + 2*v(shape_compare))
++ + v(test)*v(shape_compare)
 
 * DEVICE UNDER TEST
-xcore vdd 0 vin vref bus bus
+xcore vdd 0 vin vref bus cmpin
 + in_on ref_on ped_on h_on a_on b_on h_smp a_smp b_smp cmp_on cmp_rst cmp_strobe cmp adc8_core
+vprobe bus cmpin 0
 
 * METER
 * The comparator takes only a few uA in reset, against up to 2 I_ref here, so it stays off
-* the bus and a kit transmission gate into a source near its trip point reads the currents.
-xmeter_inverter_p meter_off meter_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
-xmeter_inverter_n meter_off meter_on 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+* the bus in the front-end sequences and a kit transmission gate into a source near its trip
+* point reads the currents.
+xmeter_inverter_p meter_off meter_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmeter_inverter_n meter_off meter_on 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmeter_n bus meter_on meter_in 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmeter_p bus meter_off meter_in vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vprobe meter_in meter_level 0
+vammeter meter_in meter_level 0
 vmeter meter_level 0 {meter_level}
 
 * CONTROL
+* The front end gives the first residue against I_ref at both inputs. The comparator's
+* threshold lies between the last cycle decided below it (CMP high) and the first decided
+* above it, and it shifts every bit's decision, so it adds to the offset as
+* threshold / (I_ref/256). Decisions must change exactly once over the ten cycles.
 .control
 set num_threads=1
-save i(vprobe)
+save i(vammeter) i(vprobe) v(cmp)
 tran 1n $&t_stop
+let sentinel = -1e30
+let failed = 0
+let sum_low = sentinel
+let ref_low = sentinel
+let sum_high = sentinel
+let ref_high = sentinel
 let t_a = $&t_first + 5.6*$&period_cs
 let t_b = $&t_first + 5.95*$&period_cs
 let t_c = $&t_first + 6.6*$&period_cs
 let t_d = $&t_first + 6.95*$&period_cs
-meas tran sum_low avg i(vprobe) from=$&t_a to=$&t_b
-meas tran ref_low avg i(vprobe) from=$&t_c to=$&t_d
+meas tran sum_low avg i(vammeter) from=$&t_a to=$&t_b
+meas tran ref_low avg i(vammeter) from=$&t_c to=$&t_d
 let t_a = $&t_second + 5.6*$&period_cs
 let t_b = $&t_second + 5.95*$&period_cs
 let t_c = $&t_second + 6.6*$&period_cs
 let t_d = $&t_second + 6.95*$&period_cs
-meas tran sum_high avg i(vprobe) from=$&t_a to=$&t_b
-meas tran ref_high avg i(vprobe) from=$&t_c to=$&t_d
-let i_ref = 0.5*(ref_low + ref_high)
-let x_low = 256*(ref_low - sum_low)/(2*ref_low)
-let x_high = 256*(ref_high - sum_high)/(2*ref_high)
-let gain = (x_high - x_low)/224
-let gain_err_pct = (gain - 1)*100
-let offset_lsb = x_low/gain - 16
-let i_ref_ua = i_ref*1e6
-echo "i_ref_ua = $&i_ref_ua"
-echo "x_low_lsb = $&x_low"
-echo "x_high_lsb = $&x_high"
-echo "gain_err_pct = $&gain_err_pct"
-echo "offset_lsb = $&offset_lsb"
+meas tran sum_high avg i(vammeter) from=$&t_a to=$&t_b
+meas tran ref_high avg i(vammeter) from=$&t_c to=$&t_d
+if sum_low = sentinel | ref_low = sentinel | sum_high = sentinel | ref_high = sentinel
+  let failed = 1
+end
+
+* THRESHOLD
+let currents = vector(10)
+let decisions = vector(10)
+let high_level = 0.9*$&vdd_cs
+let low_level = 0.1*$&vdd_cs
+let cycle = 0
+while cycle < 10
+  let t_strobe = $&t_compare_start + cycle*$&compare_cycle + 2.5*$&period_cs
+  let t_from = t_strobe - 20n
+  let t_check = t_strobe + 25n
+  let i_cycle = sentinel
+  let out_cycle = sentinel
+  meas tran i_cycle avg i(vprobe) from=$&t_from to=$&t_strobe
+  meas tran out_cycle find v(cmp) at=$&t_check
+  if i_cycle = sentinel | out_cycle = sentinel
+    let failed = 1
+  end
+  let currents[cycle] = i_cycle
+  let decisions[cycle] = -1
+  if out_cycle > high_level
+    let decisions[cycle] = 1
+  end
+  if out_cycle < low_level
+    let decisions[cycle] = 0
+  end
+  if decisions[cycle] < 0
+    echo "fe: compare cycle $&cycle left CMP at $&out_cycle V"
+    let failed = 1
+  end
+  let cycle = cycle + 1
+end
+let changes = 0
+let threshold = sentinel
+let cycle = 1
+while cycle < 10
+  if currents[cycle] <= currents[cycle - 1]
+    let failed = 1
+  end
+  if decisions[cycle] <> decisions[cycle - 1]
+    let changes = changes + 1
+    if decisions[cycle - 1] = 1
+      let threshold = 0.5*(currents[cycle] + currents[cycle - 1])
+    end
+  end
+  let cycle = cycle + 1
+end
+if changes <> 1 | threshold = sentinel
+  echo "fe: the comparator's decisions did not change once from below to above over the test currents"
+  let failed = 1
+end
+
+if failed = 1
+  echo "fe: a measure failed, no figures"
+else
+  let i_ref = 0.5*(ref_low + ref_high)
+  let x_low = 256*(ref_low - sum_low)/(2*ref_low)
+  let x_high = 256*(ref_high - sum_high)/(2*ref_high)
+  let gain = (x_high - x_low)/224
+  let gain_err_pct = (gain - 1)*100
+  let front_offset = x_low/gain - 16
+  let comparator_offset = threshold/(i_ref/256)
+  let offset_lsb = front_offset + comparator_offset
+  let i_ref_ua = i_ref*1e6
+  let threshold_na = threshold*1e9
+  echo "i_ref_ua = $&i_ref_ua"
+  echo "x_low_lsb = $&x_low"
+  echo "x_high_lsb = $&x_high"
+  echo "front_offset_lsb = $&front_offset"
+  echo "threshold_na = $&threshold_na"
+  echo "gain_err_pct = $&gain_err_pct"
+  echo "offset_lsb = $&offset_lsb"
+end
 .endc
 .end

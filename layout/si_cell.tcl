@@ -106,9 +106,11 @@ device si_cell_ninv sky130_fd_pr__nfet_01v8 n 0.42 0.15 1 1.1
 cellname create si_cell_cap
 load si_cell_cap
 box values 0 0 0 0
+set cap_w 16
+set cap_l 33
 set parameters [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-dict set parameters w 16
-dict set parameters l 16
+dict set parameters w $cap_w
+dict set parameters l $cap_l
 sky130::sky130_fd_pr__cap_mim_m3_1_draw $parameters
 
 # FLOORPLAN
@@ -382,21 +384,23 @@ changeover si_cell_pio 29.9 pmos ON_B BUS -1   ;# MOP
 changeover si_cell_pio 33.5 pmos ON VPARK -1   ;# MPP
 
 # HOLD CAPACITOR
-# Above the memory device, over the PMOS row. Its plate must stay 1.34 um from any other
-# metal3, which sets y_cap above the IO track and x_cap clear of the IO lines. The top plate comes down to the G track on
-# metal4, and the bottom plate's metal4 strip to the memory device's upper ring side.
+# Above the memory device, over the PMOS row and up between two columns of the J array. Its
+# plate must stay 1.34 um from any other metal3, which sets its bottom above the IO track and
+# its width between the IO lines, so it grows upwards only. The top plate comes down to the G
+# track on metal4, and the bottom plate's metal4 strip to the memory device's upper ring side.
 set x_cap [expr {$x_memory + 0.3}]
-set y_cap 31.5
+set y_cap [expr {23.5 + $cap_l / 2.0}]
+set y_cap_bottom [expr {$y_cap - $cap_l / 2.0}]
 place si_cell_cap $x_cap $y_cap
 
 set x_drop 52.0
-rect m4 [expr {$x_drop - 0.25}] $track(G) [expr {$x_drop + 0.25}] [expr {$y_cap - 7.3}]
+rect m4 [expr {$x_drop - 0.25}] $track(G) [expr {$x_drop + 0.25}] [expr {$y_cap_bottom + 0.7}]
 via3 $x_drop $track(G)
 lappend span(G) $x_drop
 
-set x_strip [expr {$x_cap + 8.67}]
+set x_strip [expr {$x_cap + $cap_w / 2.0 + 0.67}]
 set x_tie 59.0
-rect m4 [expr {$x_strip - 0.24}] [expr {$y_top - 0.24}] [expr {$x_strip + 0.24}] [expr {$y_cap - 8.0}]
+rect m4 [expr {$x_strip - 0.24}] [expr {$y_top - 0.24}] [expr {$x_strip + 0.24}] $y_cap_bottom
 rect m4 $x_tie [expr {$y_top - 0.24}] [expr {$x_strip + 0.24}] [expr {$y_top + 0.24}]
 via3 $x_tie $y_top
 via2 $x_tie $y_top

@@ -85,7 +85,7 @@ C {devices/lab_pin.sym} 700 80 0 0 {name=l25 lab=FR}
 C {devices/lab_pin.sym} 660 110 0 0 {name=l26 lab=VBN}
 C {devices/lab_pin.sym} 700 140 0 0 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 700 110 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 940 110 0 0 {name=MCL1 L=1 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 940 110 0 0 {name=MCL1 L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -93,8 +93,8 @@ C {devices/lab_pin.sym} 960 80 0 0 {name=l29 lab=X}
 C {devices/lab_pin.sym} 920 110 0 0 {name=l30 lab=VBNC}
 C {devices/lab_pin.sym} 960 140 0 0 {name=l31 lab=FL}
 C {devices/lab_pin.sym} 960 110 0 0 {name=l32 lab=VSS}
-T {cascodes W2 L1} 880 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 110 0 0 {name=MCL2 L=1 W=2 nf=1 mult=1
+T {cascodes W4 L2, 8 um2 for offset} 880 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 110 0 0 {name=MCL2 L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} 1220 80 0 0 {name=l33 lab=X}
 C {devices/lab_pin.sym} 1180 110 0 0 {name=l34 lab=VBNC}
 C {devices/lab_pin.sym} 1220 140 0 0 {name=l35 lab=FL}
 C {devices/lab_pin.sym} 1220 110 0 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 110 0 0 {name=MCR1 L=1 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1460 110 0 0 {name=MCR1 L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -110,8 +110,8 @@ C {devices/lab_pin.sym} 1480 80 0 0 {name=l37 lab=OUT}
 C {devices/lab_pin.sym} 1440 110 0 0 {name=l38 lab=VBNC}
 C {devices/lab_pin.sym} 1480 140 0 0 {name=l39 lab=FR}
 C {devices/lab_pin.sym} 1480 110 0 0 {name=l40 lab=VSS}
-T {cascodes W2 L1} 1400 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1720 110 0 0 {name=MCR2 L=1 W=2 nf=1 mult=1
+T {cascodes W4 L2, 8 um2 for offset} 1400 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1720 110 0 0 {name=MCR2 L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
