@@ -12,7 +12,7 @@ SIM_NETLISTS := $(LEAVES:%=build/sim/%.spice)
 LVS_NETLISTS := $(LEAVES:%=build/lvs/%.spice)
 DRAWN := si_cell ref_array
 
-.PHONY: all setup netlist rtl layout test signoff check convert clean
+.PHONY: all setup netlist rtl layout test signoff check convert crossings clean
 
 all: netlist rtl layout
 
@@ -87,6 +87,12 @@ convert: all setup
 	  || echo "convert: signoff sim reports open rows, see build/convert.log"
 	@grep '^step' $(CONVERT_LOG) || { echo "convert: no conversion came out, see build/convert.log"; exit 1; }
 	@grep -E '^(fit_|max_err|bad_codes)' $(CONVERT_LOG)
+
+# CROSSINGS
+# Each block's shortest bench at the two crossing corners, four runs at a time. Kept out of
+# check, because CI runs only the configurations in signoff/.
+crossings: netlist layout
+	JOBS=4 crossings/run.sh
 
 clean:
 	rm -rf build
