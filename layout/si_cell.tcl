@@ -346,29 +346,57 @@ via1 $x_memory $y_upper
 stub X $x_memory $y_lower
 
 # GATE SWITCH
-# Each half reads MSx1, dummy, MSx2 from left to right. G is in the middle, where both of
-# the dummy's columns are.
-proc switch_half {cell dummy x y_of gate_net dummy_net exit} {
+# Each half reads MSx1, dummy, MSx2 from left to right, with IO on the outer columns. The G
+# columns of a half join on a metal2 strip through the device centres, and one G line at
+# x_gate comes out of each half (metal2 from the NMOS half, metal4 from the PMOS half) to a
+# metal4 link below the tracks, which meets the G track west of the NMOS stubs. G wires that
+# ran beside the IO and control stubs put 5 fF between the held gate and IO. x_gate lies
+# midway between the NMOS dummy's control stub and MSP2's IO stub.
+proc switch_half {cell dummy x y_of gate_net dummy_net exit x_gate y_link} {
     set y [$y_of $cell $x]
     gate_exit $cell $x $y $gate_net $exit -1
     stub IO [expr {$x + [column $cell 0]}] $y
-    stub G [expr {$x + [column $cell 1]}] $y
+    set x_first [expr {$x + [column $cell 1]}]
+    via1 $x_first $y
 
-    set x [expr {$x + 3.6}]
+    set x [expr {$x + 5.2}]
     set y [$y_of $dummy $x]
     gate_exit $dummy $x $y $dummy_net $exit -1
     rect m1 [expr {$x + [column $dummy 0] - 0.115}] [expr {$y - 0.2}] [expr {$x + [column $dummy 1] + 0.115}] [expr {$y + 0.2}]
-    stub G $x $y
+    via1 $x $y
 
-    set x [expr {$x + 3.6}]
+    set x [expr {$x + 5.2}]
     set y [$y_of $cell $x]
     gate_exit $cell $x $y $gate_net $exit 1
-    stub G [expr {$x + [column $cell 0]}] $y
+    set x_last [expr {$x + [column $cell 0]}]
+    via1 $x_last $y
     stub IO [expr {$x + [column $cell 1]}] $y
+
+    rect m2 [expr {$x_first - 0.13}] [expr {$y - 0.13}] [expr {$x_last + 0.13}] [expr {$y + 0.13}]
+    if {$y < $y_link} {
+        rect m2 [expr {$x_gate - 0.13}] $y [expr {$x_gate + 0.13}] $y_link
+        set y_stack $y_link
+    } else {
+        rect m4 [expr {$x_gate - 0.165}] $y_link [expr {$x_gate + 0.165}] $y
+        set y_stack $y
+    }
+    via2 $x_gate $y_stack
+    via3 $x_gate $y_stack
+    rect m3 [expr {$x_gate - 0.25}] [expr {$y_stack - 0.25}] [expr {$x_gate + 0.25}] [expr {$y_stack + 0.25}]
 }
 
-switch_half si_cell_nsw si_cell_ndum 64.45 nmos SMP_DELAYED SMP_DELAYED_B 1
-switch_half si_cell_psw si_cell_psw 62.65 pmos SMP_DELAYED_B SMP_LATE -1
+# The PMOS rings meet the J array's ring contacts, so x_switch is not free. At 64.65 um their
+# mcon strips came closer than 0.19 um (mcon.2).
+set x_switch 66.25
+set x_link 64.0
+set y_link 10.3
+set x_gate [expr {$x_switch + 8.46}]
+switch_half si_cell_nsw si_cell_ndum [expr {$x_switch + 1.8}] nmos SMP_DELAYED SMP_DELAYED_B 1 $x_gate $y_link
+switch_half si_cell_psw si_cell_psw $x_switch pmos SMP_DELAYED_B SMP_LATE -1 $x_gate $y_link
+rect m4 [expr {$x_link - 0.15}] $y_link [expr {$x_gate + 0.15}] [expr {$y_link + 0.3}]
+rect m4 [expr {$x_link - 0.15}] $y_link [expr {$x_link + 0.15}] $track(G)
+via3 $x_link $track(G)
+lappend span(G) $x_link
 
 # IO CHANGEOVER
 proc changeover {cell x y_of gate_net outer_net exit} {
@@ -394,7 +422,7 @@ set y_cap_bottom [expr {$y_cap - $cap_l / 2.0}]
 place si_cell_cap $x_cap $y_cap
 
 set x_drop 52.0
-rect m4 [expr {$x_drop - 0.25}] $track(G) [expr {$x_drop + 0.25}] [expr {$y_cap_bottom + 0.7}]
+rect m4 [expr {$x_drop - 0.15}] $track(G) [expr {$x_drop + 0.15}] [expr {$y_cap_bottom + 0.7}]
 via3 $x_drop $track(G)
 lappend span(G) $x_drop
 
@@ -407,6 +435,14 @@ via2 $x_tie $y_top
 rect m3 [expr {$x_tie - 0.25}] [expr {$y_top - 0.25}] [expr {$x_tie + 0.25}] [expr {$y_top + 0.25}]
 via1 $x_tie $y_top h
 
+# G TRACK SHIELD
+# East of the memory device no track runs between G and the switch control lines, so a VSS
+# metal3 line in the empty slot above G screens them. It is tied to the bottom plate's
+# metal4 strip.
+set y_shield [expr {$track(G) + 1.75}]
+rect m3 [expr {$x_memory - 9.0}] [expr {$y_shield - 0.165}] [expr {$x_link + 1.0}] [expr {$y_shield + 0.165}]
+via3 $x_strip $y_shield
+
 # TRACKS AND PORTS
 foreach net {BUS VPARK ON SMP VBN} {
     lappend span($net) 0.4
@@ -416,7 +452,7 @@ foreach net $nets {
     rect m3 [expr {[lindex $xs 0] - 0.165}] [expr {$track($net) - 0.165}] [expr {[lindex $xs end] + 0.165}] [expr {$track($net) + 0.165}]
 }
 
-rect m1 3.4 -0.115 [expr {$x_memory + 19.5}] 0.115
+rect m1 3.4 -0.115 [expr {$x_switch + 13.7}] 0.115
 
 pin VDD m1 [expr {$x_array - 8.86}] [expr {$y_pmos + 2 * $row_pitch + 8.83}]
 pin VSS m1 3.6 0
