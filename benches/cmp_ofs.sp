@@ -171,19 +171,20 @@ while previous < 2
     end
   end
 
-  * the bracket must be closed, monotonic, and hold any undecided run
+  * the bracket must be closed and hold any undecided run. Two decisions may cross by less
+  * than the resolution, because the current averaged before the strobe is not all the
+  * comparator sees; a wider crossing is no threshold.
   if have_lo + have_hi = 2
-    if hi > lo
-      if hi - lo < resolution
-        let offsets[previous] = threshold
-        let valid = valid + 1
-      else
-        if undecided = 1
-          if threshold > lo
-            if threshold < hi
-              let offsets[previous] = threshold
-              let valid = valid + 1
-            end
+    if abs(hi - lo) < resolution
+      let offsets[previous] = threshold
+      let valid = valid + 1
+    end
+    if hi - lo >= resolution
+      if undecided = 1
+        if threshold > lo
+          if threshold < hi
+            let offsets[previous] = threshold
+            let valid = valid + 1
           end
         end
       end

@@ -171,13 +171,12 @@ while previous < 2
   end
 
 
-  * both ends must be decided and in order, and an undecided run sits at the threshold
+  * both ends must be decided, and an undecided run sits at the threshold. The two ends may
+  * cross by less than the resolution, as in cmp_ofs.
   let bracketed = 0
   if have_lo + have_hi = 2
-    if hi > lo
-      if hi - lo < resolution
-        let bracketed = 1
-      end
+    if abs(hi - lo) < resolution
+      let bracketed = 1
     end
   end
   if undecided = 1

@@ -141,9 +141,10 @@ vmeter meter_level 0 {meter_level}
 
 * CONTROL
 * The front end gives the first residue against I_ref at both inputs. The comparator's
-* threshold lies between the last cycle decided below it (CMP high) and the first decided
-* above it, and it shifts every bit's decision, so it adds to the offset as
-* threshold / (I_ref/256). Decisions must change exactly once over the ten cycles.
+* threshold lies between the highest current decided below it (CMP high) and the lowest
+* decided above it, and it shifts every bit's decision, so it adds to the offset as
+* threshold / (I_ref/256). The first cycle follows no compare phase, so its current can land
+* out of order, and the cycles are sorted by their currents, not taken in turn.
 .control
 set num_threads=1
 save i(vammeter) i(vprobe) v(cmp)
@@ -201,24 +202,37 @@ while cycle < 10
   end
   let cycle = cycle + 1
 end
-let changes = 0
-let threshold = sentinel
-let cycle = 1
+let highest_below = -1
+let lowest_above = 1
+let below = 0
+let above = 0
+let cycle = 0
 while cycle < 10
-  if currents[cycle] <= currents[cycle - 1]
-    let failed = 1
+  if decisions[cycle] = 1
+    let below = below + 1
+    if currents[cycle] > highest_below
+      let highest_below = currents[cycle]
+    end
   end
-  if decisions[cycle] <> decisions[cycle - 1]
-    let changes = changes + 1
-    if decisions[cycle - 1] = 1
-      let threshold = 0.5*(currents[cycle] + currents[cycle - 1])
+  if decisions[cycle] = 0
+    let above = above + 1
+    if currents[cycle] < lowest_above
+      let lowest_above = currents[cycle]
     end
   end
   let cycle = cycle + 1
 end
-if changes <> 1 | threshold = sentinel
-  echo "fe: the comparator's decisions did not change once from below to above over the test currents"
+let threshold = sentinel
+if below = 0 | above = 0
+  echo "fe: every compare cycle decided the same way, no threshold within the test currents"
   let failed = 1
+else
+  if lowest_above <= highest_below
+    echo "fe: a current decided above the threshold lies below one decided under it"
+    let failed = 1
+  else
+    let threshold = 0.5*(highest_below + lowest_above)
+  end
 end
 
 if failed = 1
