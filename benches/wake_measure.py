@@ -37,32 +37,40 @@ def input_group(inputs_lsb, index):
     return index
 
 
-def wake_time(starts, inputs_lsb, codes, serial_ok, done_ok, supply_final):
-    """Time from the final supply to the first conversion from which every one is correct.
+def judge(inputs_lsb, codes, serial_ok, done_ok):
+    """Input group and verdict of each conversion.
 
     A conversion is correct when its serial word and done pulse are right and its code is
     the one the last conversion of the same input gave, which must itself lie within
-    IDEAL_TOLERANCE_LSB of the ideal code. At least MINIMUM_TAIL correct conversions must
-    follow, one input among them twice. Returns the time in seconds, 0 when a conversion
-    started before the supply was final is already correct, and the verdicts.
+    IDEAL_TOLERANCE_LSB of the ideal code.
     """
-    count = len(starts)
-    if not (len(inputs_lsb) == len(codes) == len(serial_ok) == len(done_ok) == count):
+    count = len(codes)
+    if not (len(inputs_lsb) == len(serial_ok) == len(done_ok) == count):
         raise MeasureError("conversion lists differ in length")
-    if count < MINIMUM_TAIL:
-        raise MeasureError(f"{count} conversions, at least {MINIMUM_TAIL} are needed")
-
-    # settled code of each input, from its last conversion
     groups = [input_group(inputs_lsb, index) for index in range(count)]
     settled = {}
     for group, code in zip(groups, codes):
         settled[group] = code
     settled_ok = {group: abs(code - math.floor(inputs_lsb[group])) <= IDEAL_TOLERANCE_LSB
                   for group, code in settled.items()}
+    verdicts = [bool(serial and done and settled_ok[group] and code == settled[group])
+                for group, code, serial, done in zip(groups, codes, serial_ok, done_ok)]
+    return groups, verdicts
 
-    verdicts = []
-    for group, code, serial, done in zip(groups, codes, serial_ok, done_ok):
-        verdicts.append(bool(serial and done and settled_ok[group] and code == settled[group]))
+
+def wake_time(starts, inputs_lsb, codes, serial_ok, done_ok, supply_final):
+    """Time from the final supply to the first conversion from which every one is correct.
+
+    At least MINIMUM_TAIL correct conversions must follow, one input among them twice.
+    Returns the time in seconds, 0 when a conversion started before the supply was final is
+    already correct, and the verdicts.
+    """
+    count = len(starts)
+    if len(codes) != count:
+        raise MeasureError("conversion lists differ in length")
+    if count < MINIMUM_TAIL:
+        raise MeasureError(f"{count} conversions, at least {MINIMUM_TAIL} are needed")
+    groups, verdicts = judge(inputs_lsb, codes, serial_ok, done_ok)
 
     first = count
     while first > 0 and verdicts[first - 1]:
@@ -100,12 +108,16 @@ def measure_wake(folder):
     codes = [parallel for _, parallel, _, _ in conversions]
     serial_ok = [serial == parallel for _, parallel, serial, _ in conversions]
     done_ok = [done for _, _, _, done in conversions]
-    wake, verdicts = wake_time(starts, inputs, codes, serial_ok, done_ok, supply_final)
+    if len(starts) != steps:
+        raise MeasureError(f"{len(starts)} start pulses for {steps} conversions")
 
+    # every conversion is printed before the verdict, so a failed record can be read
     print(f"supply_final_us = {supply_final * 1e6:.3f}")
+    _, verdicts = judge(inputs, codes, serial_ok, done_ok)
     for start, x, (_, parallel, serial, done), good in zip(starts, inputs, conversions, verdicts):
         print(f"conversion start_us = {start * 1e6:.3f} ideal_lsb = {x:.2f} code = {parallel} "
               f"serial = {serial} done = {int(done)} correct = {int(good)}")
+    wake, _ = wake_time(starts, inputs, codes, serial_ok, done_ok, supply_final)
     print(f"t_us = {wake * 1e6:.3f}")
 
 

@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 700 80 0 0 {name=l56 lab=REPLICA}
 C {devices/lab_pin.sym} 660 110 0 0 {name=l57 lab=VBN}
 C {devices/lab_pin.sym} 700 140 0 0 {name=l58 lab=VSS}
 C {devices/lab_pin.sym} 700 110 0 0 {name=l59 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 940 110 0 0 {name=MP4 L=4 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 940 110 0 0 {name=MP4 L=4 W=4.4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -147,7 +147,7 @@ C {devices/lab_pin.sym} 960 80 0 0 {name=l60 lab=VDD}
 C {devices/lab_pin.sym} 920 110 0 0 {name=l61 lab=REPLICA}
 C {devices/lab_pin.sym} 960 140 0 0 {name=l62 lab=REPLICA}
 C {devices/lab_pin.sym} 960 110 0 0 {name=l63 lab=VDD}
-T {level of VBPC} 880 40 0 0 0.2 0.2 {}
+T {level of VBPC, as the first bias} 880 40 0 0 0.2 0.2 {}
 T {CASCODE LINE DRIVER} -300 280 0 0 0.4 0.4 {}
 T {The followers copy REPLICA onto VBPC and the shunts close the loop, so the line stays stiff under 10 pF of cascode gates.} -300 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -100 400 0 0 {name=MP6 L=2 W=8 nf=1 mult=1
