@@ -4,6 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by working concrete cases through it at the
 worst corner. A second reading of the plan added cases R2-1 to R2-3. Each finding below is kept
 with the case that shows it, its severity, what was done, and the bench or run that covers it.
+Cases R3-1 to R3-9 come from the review of the first converter and its repairs. The change to
+the bias lines in R3-1 was read by a reviewer who had no part in it and had only the
+specification and the changed plan; its findings are R3-10 to R3-12.
 
 .. list-table::
    :header-rows: 1
@@ -89,3 +92,102 @@ with the case that shows it, its severity, what was done, and the bench or run t
      - serious
      - Steps at code centres 21.5 + 29 k LSB, so every output bit takes both values.
      - ``conv``, ``tests/test_measure.py``
+   * - R3-1
+     - After a supply ramp with the sequencer idle, VBPC (also the cells' VCR), one diode-connected
+       p-unit driving about 10 pF of cascode gates, slewed for microseconds and the core drew about
+       50 uA meanwhile. A conversion started then converted wrongly, and ``bias_up`` missed it
+       because it loaded the bias with one unit of each kind.
+     - serious
+     - A driver of its own for VBPC inside ``bias``: a flipped voltage follower around a replica of
+       the old diode, with a 4:1 shunt mirror (about 450 uS on the line at tt, 10.6 uA more
+       supply). The bias core's own cascodes take the replica node, so the core starts without
+       waiting for the line. Kick left at the sample instant: 0.014 mV at ss_cold
+     - ``bias_up`` on the whole core (three starts, each corner, both temperature ends), ``wake``
+       run outside CI (the conversion that starts 9.9 us after the supply is final is correct at tt, ss_cold and ff_hot)
+   * - R3-2
+     - ``fe.offset_lsb`` missed at 2.07 LSB and left out the comparator's threshold.
+     - serious
+     - ``fe`` adds the comparator's threshold found in the same sample. The shares of the sigma
+       were worked out (failure note on front-end mismatch); the folding cascodes grew to W4 L2
+       and the hold capacitor to 16 x 33 um: -1.46 to +1.57 LSB over 30 samples at tt.
+     - ``fe`` rows offset and gain, 30 fixed-seed samples
+   * - R3-3
+     - ``dbl``, ``droop``, ``si_pm`` and the comparator benches built VGR and VCR with ideal
+       buffers and the reference currents with B-sources.
+     - serious
+     - ``dbl`` and ``droop`` run through ``adc8_core`` with the residue from the real front end,
+       read back from H; ``si_pm`` and the comparator benches take VGR, VCR, VBN and I_ref from
+       the real ``bias`` and ``vi_ref``. Fixtures left are listed in the datasheet's bench table.
+       On the drawn cell this showed the gate-to-IO coupling of R3-9.
+     - ``dbl``, ``droop``, ``si_pm``, ``cmp_ofs``, ``cmp_t``
+   * - R3-4
+     - The staircase read 0.79 LSB against 1 LSB at ss_cold.
+     - minor
+     - Not traced to one block. The 0.79 LSB is one code flipped at each of two steps (codes 109
+       and 225 at ss_cold) whose transitions moved by over 0.5 LSB after offset and gain are
+       removed. No block was shown to cause it. After the OTA cascodes, the larger hold capacitor
+       and the new cascode line driver, ``conv`` reads 0 LSB at ss_cold (0.0001 LSB worst, at
+       ff_hot), so no circuit change was made for this item alone
+     - ``conv`` at ss_cold
+   * - R3-5
+     - The datasheet called the comparator's input stage a shunt-feedback inverter.
+     - minor
+     - The datasheet describes the NMOS common-source stage on a p-unit load with its feedback
+       resistor and complementary followers, and why it is not an inverter.
+     - datasheet, design section
+   * - R3-6
+     - ``bisection_threshold`` in ``benches/measure.py`` was tested but used by no bench.
+     - minor
+     - Removed with its tests. ``cmp_ofs`` and ``cmp_t`` keep their search in the deck.
+     - ``tests/test_measure.py``
+   * - R3-7
+     - ``make setup`` installed into the interpreter first on PATH, which a Debian Python refuses.
+     - minor
+     - The requirements go into ``build/venv``, and every Python step of the Makefile and the
+       sign-off scripts runs from it.
+     - ``.ci/run``
+   * - R3-8
+     - ``make convert`` ran 12 minutes silently and exited 1 before printing its codes, because a
+       row it does not fill was still open.
+     - minor
+     - The job says how long it takes, prints each step's input and code whenever the converter
+       converted, and fails only when no conversion came out.
+     - ``make convert``
+   * - R3-9
+     - The drawn si_cell coupled 5.0 fF from the memory gate to IO, mostly between the gate
+       switch's side-by-side metal2 stubs. On the extracted cell the stored residue was off by up
+       to 1.2 uA and the converter's gain by 2.7 %.
+     - serious
+     - The gate switch's G columns join through the device centres and one G line leaves each
+       half; IO stays on the outer columns; a grounded metal3 line shields the G track (5.0 to
+       1.0 fF). The extracted cell still reads 2.1 % in ``dbl`` at ss_cold, so the converter
+       simulates the schematic cell, and the item stays on the pending list.
+     - ``dbl`` on the extracted cell; ``signoff/si_cell.toml``
+   * - R3-10
+     - Review of the bias-line change, cases 1 and 2: with every PMOS cascode gate on VBPC at about
+       0.37 V (tt), the cascodes' sources sit near 1.0 V, so the cells' J cascodes and the
+       reference and input copies' cascodes leave saturation when the bus reaches 1.0 to 1.2 V at
+       ss_cold. The reference then delivers a current that depends on the bus voltage while H
+       samples. ``dbl`` shows it as the stored residue with b = 1 off by 0.34 % (VBPC at its first
+       level, which the final driver keeps) to 0.50 % (driver as first drawn, VBPC 12 to 26 mV
+       lower) at ss_cold.
+     - serious
+     - Open. A second cascode line 0.2 to 0.3 V above VBPC, from a replica of a unit and its
+       cascode held at V_DSsat + 0.1 V, for the cells, the reference array and the input copy,
+       with VBPC kept for the OTA loads and pass cascodes. It changes how the lines are shared, so
+       it is reviewed before it is built. The doubling rows stay pending.
+     - ``dbl`` cases ``stored_b1`` at ss_cold; an operating-point run of every cascode's margin
+   * - R3-11
+     - Review, case 3: the 10 us wake-up rests on one conversion start per corner; fast and slow
+       ramps, a supply dip, the crossed corners and mismatch are not run, and nothing stops a
+       conversion that starts early.
+     - minor
+     - Open. A bench that bisects the earliest correct start per corner and ramp, or a hold-off
+       in the sequencer after reset, with the next sequencer work.
+     - ``wake`` (outside CI)
+   * - R3-12
+     - Review, case 4: the driver's 4:1 shunt loop has no stability figure (hand estimate about 95
+       degrees).
+     - minor
+     - Open. A loop-gain ``.ac`` bench on the driver, with the next bias work.
+     - none yet

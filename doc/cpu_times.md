@@ -26,3 +26,25 @@ offset fix.
 conv took 877 s at ff_hot and 945 s at ss_cold, inside the 15 minute budget for one corner. The
 first conv run at tt used trapezoidal integration. Every later run uses gear, which the held
 currents need (see the note on trapezoidal ringing).
+
+## Runs of 2026-12-22
+
+CPU time (user) of `signoff sim signoff/adc8.toml BENCH --corner C` with the benches on the real
+bias and reference, ref_array extracted and si_cell as its schematic. The machine was shared with
+other runs, so wall times were longer.
+
+| bench | CPU time | runs in the figure |
+|---|---|---|
+| conv | 1355 s (tt), 1364 s (ss_cold), 1331 s (ff_hot) | one transient of 80.4 us; 41 minutes of wall time each on a loaded machine, so its limit is 60 minutes |
+| dbl | about 12 minutes a temperature end | 14 transients of 2.75 us through the whole core |
+| cmp_ofs | about 140 s a sample at tt | 7 to 12 transients of 0.73 us; 30 samples at three corners make it the largest item of a sign-off run |
+| fe | about 100 to 150 s a sample | one transient of 14.5 us, front end then ten compare cycles |
+| wake | not timed here | four conversions from a supply ramp, outside CI |
+| overrange, abort, enable | 1120, 439, 580 s | outside CI (`doc/behaviour.md`) |
+| si_cell.toml, ref_array.toml whole | about 1 minute each | DRC, LVS, extraction and the phase-margin row at every corner |
+
+A whole `signoff run signoff/adc8.toml` in a clean clone ran 81 minutes before it was stopped
+with fe, idd and the short benches still to go: 8 jobs at a time, conv cut at its old 30-minute
+limit, and cmp_ofs's 90 samples took 38 minutes of it. The whole CI therefore does not meet the
+60-minute aim on 8 cores yet; the comparator's search on the real reference loop is the first
+thing to shorten.

@@ -5,6 +5,50 @@ a 0.64 V reference become currents on two matched 25 kOhm res_high_po resistors,
 floor((VIN - 0.08 V) / 2.5 mV) whatever the resistor's corner. One conversion takes ten bit cycles
 of four 250 ns phases.
 
+## Design
+
+The input and the reference become currents on two matched 25 kOhm res_high_po resistors. Each
+V-I converter is a PMOS-input folded-cascode OTA that drives the gate of a cascoded PMOS pass
+array, so the resistor's top sits at the input voltage and the pass current is VIN/R. A
+cascoded copy of the pass array sources I_in, and the reference array sources I_ref = 0.64 V/R
+and one eighth of it as the pedestal. Every source pushes current either onto BUS or into VPARK,
+and is never switched off. R cancels in every ratio that sets a code.
+
+Three identical switched-current memory cells, H, A and B, sink current from BUS. A cell samples
+with its gate switch closed, so its memory device takes whatever the bus forces through it, and
+holds that current once the switch opens. A cell therefore only ever returns the current that it
+sampled, and charge injection, output conductance and droop are the only errors of a copy.
+
+Each bit cycle uses the three cells as follows:
+
+- P1 and P2: H holds the residue negated (-r), and is read twice, first into A and then into B
+  (A first on odd bits, B first on even bits). Each copy stores +r.
+- P3: A and B together sink 2r, the reference array sources I_ref, and the comparator sees
+  I_ref - 2r. It decides b_k = 1 when the cells sink more than I_ref.
+- P4: A and B sink 2r, the reference sources b_k I_ref, and H samples the difference, so it
+  holds -(2r - b_k I_ref), the next residue negated again.
+
+The doubling rests on A and B returning what they each copied from the same holder, not on a
+device ratio. A and B swap order every bit, so neither is always the second read of H.
+
+We do not rotate the holder, as the classic three-cell scheme does. A copy between two sink
+cells inverts the current: a cell that samples while another holds s stores -s. If the roles
+rotated, the residue's sign would alternate from bit to bit, and every other bit would need a
+sunk I_ref matched to the sourced one within about 0.3 %, a DNL term of 251 times that mismatch
+at the MSB. With one holder read twice, only the sourced reference polarity is ever used.
+
+The comparator's input stage is an NMOS common-source amplifier (MA) on a cascode-free PMOS
+current-source load of four p-units, with a 300 kOhm res_high_po from its output back to the
+input and a complementary source-follower pair (MCN, MCP) across the same two nodes. The
+resistor sets the transresistance for small currents, and the followers clamp the input for
+large ones, so the bus stays within a few tens of mV of the stage's trip point whichever sign
+the current has. We use a single NMOS device instead of a CMOS inverter because the bus must
+sit near the memory devices' V_GS (0.7 to 1.0 V) at every corner, and the trip point of an
+NMOS stage on a current-source load follows the n-device threshold and the bias current, while
+an inverter's trip point moves with the supply and with the PMOS/NMOS ratio across corners.
+A preamplifier compares the stage's output with its input, and a StrongARM latch with a
+set-reset latch behind it holds the decision.
+
 ## Operating conditions
 
 | item | value |
@@ -15,6 +59,7 @@ of four 250 ns phases.
 | reference VREF | 0.64 V, through up to 1 kOhm |
 | clock CLK | 4 MHz, 2 ns edges |
 | I_ref over corners | 21 to 31 uA |
+| wake-up time | 10 us from the supply reaching its final value to the start of the first correct conversion (`wake` at tt, ss_cold and ff_hot, 2026-12-22, run outside CI) |
 
 ## Ports
 
@@ -62,26 +107,55 @@ opposite edges.
 | res_pair | VSS RIN RREF | R_in and R_ref interleaved with dummies |
 | si_cell | VDD VSS BUS VPARK ON SMP VGR VCR VBN | memory device, regulated cascode, J = 12 reference units, gate switch of repeated units with dummies, NMOS half opening first |
 | park | VDD VSS VPARK VBN | holds VPARK near the bus voltage |
-| comp | VDD VSS IN ON RST STROBE OUT VBN | shunt-feedback inverter input stage, preamplifier, StrongARM latch, set-reset latch |
-| bias | VDD VSS VBP VBPC VBN VBNC | constant-gm reference with start-up |
+| comp | VDD VSS IN ON RST STROBE OUT VBN | NMOS common-source input stage with resistive feedback and complementary follower clamps, preamplifier, StrongARM latch, set-reset latch |
+| bias | VDD VSS VBP VBPC VBN VBNC | constant-gm reference with start-up, and a flipped-follower driver for the cascode line VBPC |
 
 vi_in_mirror and ref_array have a VSS port, because their steering switches and the inverters that
 make each control's complement need ground.
 
 ## Performance
 
-Schematic figures with estimated wire loads, from the whole `signoff run` named in the README.
-No figure here comes from the model or an extracted layout yet.
+Figures from the runs listed in the README's results, 2026-12-22. Every converter figure comes
+from the transistors with the reference array extracted from its layout (capacitance only) and
+the other blocks as schematics with estimated wire loads; no figure comes from the behavioural
+model yet. The drawn memory cell is signed off on its own (DRC, LVS, pm_si) but not yet used in
+the converter rows, because its doubling error is open.
 
-| figure | limit | typical (tt) | worst over corners |
+| figure | limit | typical (tt) | worst over corners | source |
+|---|---|---|---|---|
+| staircase error, offset and gain removed | 1 LSB | 0 LSB | 0.0001 LSB (ff_hot) | schematic, extracted ref_array |
+| doubled residue, local gain error | 0.15 % | 0.029 % | 0.034 % (ff_hot, -40 C) | same |
+| stored residue, local gain error, b = 0 / b = 1 | 0.15 % | -0.066 / -0.418 % | -0.117 % / -0.497 % (ss_cold) | same; b = 1 missed |
+| comparator offset, 3 sigma | 50 nA | -23.4 to +30.3 nA | +31.2 nA (ff_hot) | same, 30 samples a corner |
+| comparator decision time, 50 nA | 150 ns | 126.8 ns | 127.1 ns (ss_cold, 125 C) | same |
+| input offset with the comparator's threshold, mean +- 3 sigma | 2 LSB | -1.46 to +1.57 LSB | tt only | same, 30 samples |
+| gain error, mean +- 3 sigma | 1.5 % | -0.96 to +0.77 % | tt only | same, 30 samples |
+| supply current, mid-scale, 100 kS/s | 450 uA | 356 uA | tt only | same |
+| bias start-up, whole core | 10 us | 7.1 us | 8.25 us (ss_cold, -40 C) | schematic |
+| wake-up, first correct conversion | | 9.9 us | 9.9 us at every corner | schematic (`wake`, outside CI) |
+| input loop phase margin | 55 deg | 58.9 deg | 57.0 deg (ff_hot, 125 C, 0.72 V) | schematic |
+| reference loop phase margin | 55 deg | 68.0 deg | 67.7 deg (ss_cold, 125 C) | extracted ref_array |
+| memory cell sampling loop phase margin | 45 deg | 75 deg | 52.7 deg schematic, 57.2 deg drawn (ss_cold, -40 C) | both |
+| comparator input loop phase margin | 45 deg | 95 deg | 89.0 deg (ss_cold, -40 C) | schematic |
+| droop over 750 ns (copy) and 500 ns (holder) | | -10.6 / -1.5 nA | -18.3 / -17.3 nA (ss_cold) | schematic |
+
+The doubling figures come from the run with the cascode line's diode at W = 4 um; the final
+diode (W = 4.4 um) puts VBPC back at its first level, where the stored residue with b = 1 read
+-0.34 % at ss_cold, -40 C on an earlier run.
+
+## Testbenches
+
+| bench | drives | measures | fixtures left, and why |
 |---|---|---|---|
-| staircase error, offset and gain removed | 1 LSB | 0.0005 LSB | 0.79 LSB (ss_cold) |
-| doubling gain error | 0.15 % | 0.050 % | 0.073 % (ff_hot, 125 C) |
-| comparator offset, 3 sigma | 50 nA | -27.5 to +33.8 nA | within 40 nA at every corner (30-sample runs with `signoff sim`) |
-| comparator decision time, 50 nA | 150 ns | 126.8 ns | 127.1 ns (ss_cold, 125 C) |
-| input offset, mean +- 3 sigma | 2 LSB | -1.78 to +2.07 LSB | tt only |
-| gain error, mean +- 3 sigma | 1.5 % | -0.85 to +0.79 % | tt only |
-| supply current, mid-scale, 100 kS/s | 450 uA | 345 uA | tt only |
-| bias start-up | 10 us | 0.13 us | 0.15 us (ss_cold, -40 C) |
+| conv, idd, wake | whole adc8 with its sequencer from VIN, VREF and CLK through real source impedances | codes, supply current, wake-up time | none |
+| dbl, droop | whole core, phase by phase; the residue comes from the real front end and is read back from H | doubled and stored residues, droop | a kit transmission gate into a source at the comparator's trip point reads the bus current, because the comparator in reset takes only about 15 uA against up to 2 I_ref |
+| fe | whole core from VIN, then ten compare cycles | first residue against I_ref, comparator threshold, offset and gain | the same meter; a residue fixture (B-source) sets I_ref/2 and the test currents in the compare cycles, because the threshold is defined against a known input current |
+| cmp_ofs, cmp_t | bias, reference loop, park, A, B and the comparator | threshold and decision time after real P2 to P3 transitions | a residue fixture scaled from a replica res_high_po sets the previous residue and the test current, as the rows define them against known currents |
+| si_pm | bias, reference loop, park and three cells | sampling loop gain | the loop is broken at the gate by a kit transmission gate, and a fixture sets the residue |
+| vi_in_pm, vi_ref_pm, cmp_pm | each loop with its real load | loop gain | the loop is broken for the AC injection |
+| bias_up | whole core, controls idle | start-up from three dead states | none |
 
 ![Staircase at tt](staircase_tt.png)
+
+The staircase plot is from the `conv` run at tt of 2026-12-21, before the changes of this
+revision; `doc/plot_conv.py` redraws it from a run folder where matplotlib is installed.

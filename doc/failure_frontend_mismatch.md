@@ -58,3 +58,9 @@ capacitance, and the front end then missed its gain by 0.6% in `fe` because the 
 longer settled within the phase. We kept L 6. The input pair is already the largest lvt pair
 that keeps the input loop's phase margin (see above), so the pair and the loads now set the
 offset.
+
+With these changes, the new bias line driver and the reference array extracted, `fe` gave
+-1.46 to +1.57 LSB of offset (mean 0.06 LSB, sigma 0.51 LSB, comparator threshold included) and
+-0.96 to +0.77 % of gain error over 30 samples at tt on 2026-12-22, so the third attempt meets
+the row with 21 % margin. The comparator's threshold in those samples averaged 6.6 nA with a
+sigma of 5.5 nA, about 0.06 LSB.
