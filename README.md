@@ -22,8 +22,10 @@ order of their reads every bit.
 
 ## Results
 
-Figures from the runs named below, 2026-12-22, at commit 43e2035 or the commit before it where
-a later change did not touch the bench. ref_array is simulated from its extracted layout
+Figures from the runs named below, 2026-12-22. The dbl, cmp_ofs and cmp_t figures come from
+commit 9f16cb1, whose cascode-line diode in bias was 4 um wide; every other figure comes from the
+netlists of commit 3a770d5 (diode 4.4 um, VBPC back at its first level), with the bench code of
+43e2035. ref_array is simulated from its extracted layout
 (capacitance only) in every bench that holds it. si_cell is drawn and signed off on its own, but
 the converter rows still simulate its schematic, because the drawn cell's doubling error is open
 (see below). No figure comes from the behavioural model, which is not built yet. Margin is the
@@ -56,7 +58,8 @@ CPU each); dbl, cmp_ofs (30 samples at each corner) and cmp_t, a whole `signoff 
 `signoff/adc8.toml` in a clean clone that was stopped after those benches, when conv's 30-minute
 limit had cut its runs (since raised to 60); fe at tt, 30 samples, four of them through
 `signoff sim signoff/adc8.toml fe` and the other 26 as the same deck with seeds 5 to 30 run by
-ngspice directly, after fe's threshold code was fixed; the stability, start-up, droop and idd rows, `signoff sim signoff/adc8.toml BENCH`;
+ngspice directly, after fe's threshold code was fixed; the stability, start-up, droop and idd
+rows, `signoff sim signoff/adc8.toml BENCH`;
 the drawn blocks, `signoff run signoff/si_cell.toml` and `signoff run signoff/ref_array.toml`,
 both SIGNOFF PASS. The whole `make check` was not run to its end on the final commit. One sample
 of cmp_ofs at ss_cold gave no figure in that run (two decisions 0.4 nA apart disagreed); the
