@@ -164,19 +164,21 @@ specification and the changed plan; its findings are R3-10 to R3-12.
        simulates the schematic cell, and the item stays on the pending list.
      - ``dbl`` on the extracted cell; ``signoff/si_cell.toml``
    * - R3-10
-     - Review of the bias-line change, cases 1 and 2: with every PMOS cascode gate on VBPC at about
-       0.37 V (tt), the cascodes' sources sit near 1.0 V, so the cells' J cascodes and the
-       reference and input copies' cascodes leave saturation when the bus reaches 1.0 to 1.2 V at
-       ss_cold. The reference then delivers a current that depends on the bus voltage while H
-       samples. ``dbl`` shows it as the stored residue with b = 1 off by 0.34 % (VBPC at its first
-       level, which the final driver keeps) to 0.50 % (driver as first drawn, VBPC 12 to 26 mV
-       lower) at ss_cold.
+     - Review of the bias-line change, cases 1 and 2: every PMOS cascode gate hangs on VBPC, so the
+       cells' J cascodes and the reference and input copies may leave saturation at the top of
+       the bus range at ss_cold, and the reference would then deliver a current that depends on
+       the bus voltage while H samples. ``dbl`` shows a matching symptom: the stored residue with
+       b = 1 is off by 0.34 to 0.50 % at ss_cold, growing with the residue. An operating point
+       with the bus at 1.2 V gives the J and I_ref units 91 mV over V_DSsat and the input copy
+       1 mV at ss_cold, and the J cascode in triode at ss and 125 C, so the margin is thin on
+       both the unit and the cascode side.
      - serious
-     - Open. A second cascode line 0.2 to 0.3 V above VBPC, from a replica of a unit and its
-       cascode held at V_DSsat + 0.1 V, for the cells, the reference array and the input copy,
-       with VBPC kept for the OTA loads and pass cascodes. It changes how the lines are shared, so
-       it is reviewed before it is built. The doubling rows stay pending.
-     - ``dbl`` cases ``stored_b1`` at ss_cold; an operating-point run of every cascode's margin
+     - Open. The mechanism is not traced; a cascode line for the arrays and cells set by a
+       replica of a unit and its cascode is one candidate, but raising the cascode gates would
+       take margin from the units. Any change of the shared lines is reviewed before it is built.
+       The doubling rows stay pending.
+     - ``dbl`` case ``stored_b1`` at ss_cold; an operating-point run of every unit's and
+       cascode's margin over the bus range
    * - R3-11
      - Review, case 3: the 10 us wake-up rests on one conversion start per corner; fast and slow
        ramps, a supply dip, the crossed corners and mismatch are not run, and nothing stops a

@@ -65,11 +65,10 @@ both SIGNOFF PASS. The whole `make check` was not run to its end on the final co
 of cmp_ofs at ss_cold gave no figure in that run (two decisions 0.4 nA apart disagreed); the
 search now accepts such a crossing, so the ss_cold figure above is from 29 samples.
 
-The doubling row is missed by the stored residue with b = 1: the reference copy delivers I_ref
-at the bus voltage of H's sample with its cascodes out of saturation, because VBPC, the one
-cascode line of the core, sits near 0.37 V and the bus reaches 1.0 to 1.1 V at ss_cold. The
-doubled residue itself is within 0.034 %. A second cascode line for the cells and the arrays is
-the repair (design review R3-10). On the drawn si_cell the doubling reads up to 2.1 % even
+The doubling row is missed by the stored residue with b = 1, whose error grows with the residue,
+so the current that H samples against depends on the bus voltage. The doubled residue itself is
+within 0.034 %. Headroom of the PMOS units and cascodes at ss_cold is thin (design review
+R3-10), but the mechanism is not traced yet and the repair is not chosen. On the drawn si_cell the doubling reads up to 2.1 % even
 after its gate-to-IO coupling was cut from 5.0 to 1.0 fF, so the converter rows stay on the
 schematic cell until that is traced.
 

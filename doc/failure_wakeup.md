@@ -47,8 +47,7 @@ units, about 10.5 uA at tt: `idd` went from 349.7 to 360.0 uA.
 
 The diode is 4.4 um wide, so VBPC stays within 1 mV of its old level at the three corners. As
 first drawn (4 um) it sat 12 to 26 mV lower, which gave the input copy 11 mV more margin at
-ss_cold but took the same from every cascode, and the stored residue of the doubling bench needs
-the cascodes' margin at ss_cold. The line's level is therefore left as it was, and the change is
+ss_cold but took the same from every cascode. The level is left as it was, so that the change is
 dynamic only.
 
 Two cheaper drivers were tried and dropped. Halving the replica branch as well moved VBPC up by
@@ -98,3 +97,9 @@ ramp, longest at ss_cold and -40 C. We could not shorten it from the bias or the
 wake-up time is stated from the converter itself: on the `wake` bench, the conversion that starts
 9.9 us after the supply is final converts correctly at tt, ss_cold and ff_hot, and the one that
 starts as the ramp ends does not.
+
+The doubling bench at ss_cold moved with the line. With the old bias its worst local slope error
+was 0.19% (-40 C) and 0.09% (125 C), with the driver 0.24% and 0.18%, both from the residue that
+H stores with b = 1, whose error changed sign. The doubled residue itself improved from 0.07% to
+0.02%. The old line's slow kick, still 1.2 mV at the sample instant at ss_cold, most likely
+offset part of the stored-residue error, which is open either way.
