@@ -153,7 +153,7 @@ diode (W = 4.4 um) puts VBPC back at its first level, where the stored residue w
 | cmp_ofs, cmp_t | bias, reference loop, park, A, B and the comparator | threshold and decision time after real P2 to P3 transitions | a residue fixture scaled from a replica res_high_po sets the previous residue and the test current, as the rows define them against known currents |
 | si_pm | bias, reference loop, park and three cells | sampling loop gain | the loop is broken at the gate by a kit transmission gate, and a fixture sets the residue |
 | vi_in_pm, vi_ref_pm, cmp_pm | each loop with its real load | loop gain | the loop is broken for the AC injection |
-| bias_up | whole core, controls idle | start-up from three dead states | none |
+| bias_up | whole core, controls idle | start-up from three dead states | unit-gain E-sources copy the supply and the bias lines to probe nodes for the measures only; nothing stands in for a block |
 
 ![Staircase at tt](staircase_tt.png)
 
