@@ -160,8 +160,12 @@ specification and the changed plan; its findings are R3-10 to R3-12.
      - serious
      - The gate switch's G columns join through the device centres and one G line leaves each
        half; IO stays on the outer columns; a grounded metal3 line shields the G track (5.0 to
-       1.0 fF). The extracted cell still reads 2.1 % in ``dbl`` at ss_cold, so the converter
-       simulates the schematic cell, and the item stays on the pending list.
+       1.0 fF). A second pass found that IO's couplings to G, SMP_DELAYED and VGR cost the
+       rest: separate switch contacts, jogged control risers, VSS shields and bridges took G-IO
+       to 0.43 fF and IO-SMP_DELAYED from 3.6 to 0.54 fF. The extracted cell still reads
+       -0.185 % (doubled) and -1.56 % (stored, b = 1) in ``dbl`` at ss_cold and -40 C, against
+       -0.019 % and -0.515 % for the schematic, with IO-VGR (9.1 fF) the largest term left, so
+       the converter simulates the schematic cell and the item stays on the pending list.
      - ``dbl`` on the extracted cell; ``signoff/si_cell.toml``
    * - R3-10
      - Review of the bias-line change, cases 1 and 2: every PMOS cascode gate hangs on VBPC, so the
@@ -173,12 +177,16 @@ specification and the changed plan; its findings are R3-10 to R3-12.
        1 mV at ss_cold, and the J cascode in triode at ss and 125 C, so the margin is thin on
        both the unit and the cascode side.
      - serious
-     - Open. The mechanism is not traced; a cascode line for the arrays and cells set by a
-       replica of a unit and its cascode is one candidate, but raising the cascode gates would
-       take margin from the units. Any change of the shared lines is reviewed before it is built.
-       The doubling rows stay pending.
-     - ``dbl`` case ``stored_b1`` at ss_cold; an operating-point run of every unit's and
-       cascode's margin over the bus range
+     - Traced (see the failure note on the stored residue): the supply margin of the units is not the
+       cause (1 nS per J unit at ss_cold). Two effects act at P4's sample instant. The drawn
+       ref_array coupled 9.3 fF from RO, which steps with the bus, onto RTOP, the reference OTA's
+       sense node, so VGR was still 10 to 40 uV off 125 ns after each bus step. Bus steps also
+       moved VCR through the cascodes' gate-drain capacitance, and H's sample rang for about
+       23 ns. Fixes: a VDD metal1 line between RTOP and RO (1.46 fF left) and 4.8 pF of PMOS
+       capacitance on VBPC in bias. Left open: at ss_cold and 125 C, H at 0.5 I_ref (bus near
+       0.65 V) still settles with about 17 ns at the sample instant, so the last step reads
+       about -0.18 %. The doubling rows stay pending with that figure.
+     - ``dbl`` cases ``stored_b1`` and ``stored_b0`` at ss_cold, both ends
    * - R3-11
      - Review, case 3: the 10 us wake-up rests on one conversion start per corner; fast and slow
        ramps, a supply dip, the crossed corners and mismatch are not run, and nothing stops a
@@ -189,7 +197,7 @@ specification and the changed plan; its findings are R3-10 to R3-12.
      - ``wake`` (outside CI)
    * - R3-12
      - Review, case 4: the driver's 4:1 shunt loop has no stability figure (hand estimate about 95
-       degrees).
+       degrees), and R3-10 added 4.8 pF of decoupling on VBPC.
      - minor
      - Open. A loop-gain ``.ac`` bench on the driver, with the next bias work.
      - none yet

@@ -6,7 +6,8 @@ set slot 5.53                       ;# cascode slot pitch, three slots under eac
 set casc_y [expr {-3 * $pitch_y}]
 set edge 75.3                       ;# half width of taps and rails
 set band 65.5                       ;# half width of the gate and cascode lines
-set bus_y {RTOP -65.7 RO -67.3 DO -68.9}
+set bus_y {RTOP -65.7 RO -67.5 DO -69.1}
+set shield_y -66.6                   ;# VDD line between RTOP and RO
 
 # Pass (P), reference (R) and pedestal (D) units by row and column. P and R are each
 # point-symmetric about D, and every other place in the 5 x 9 grid holds a dummy.
@@ -229,6 +230,14 @@ foreach x [list [expr {-4 * $pitch_x}] [expr {4 * $pitch_x}]] {
 foreach {name x1 x2} [list RTOP -$edge $edge RO -$edge $edge DO -4.7 3.9] {
     set y [dict get $bus_y $name]
     rect metal1 $x1 [expr {$y - 0.5}] $x2 [expr {$y + 0.5}]
+}
+
+# RO steps with the bus at every steering change, and RTOP is the reference OTA's sense node.
+# Side by side they coupled 9.3 fF, which kicked VGR at every bus step, so a VDD line runs
+# between them and meets the middle supply straps.
+rect metal1 -$edge [expr {$shield_y - 0.2}] $edge [expr {$shield_y + 0.2}]
+foreach x [list [expr {-0.5 * $pitch_x}] [expr {0.5 * $pitch_x}]] {
+    via1 $x $shield_y
 }
 set rtop [dict get $bus_y RTOP]
 port_label RTOP metal1 -$edge [expr {$rtop - 0.5}] [expr {1.0 - $edge}] [expr {$rtop + 0.5}]

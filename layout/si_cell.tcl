@@ -47,10 +47,11 @@ proc pin {name layer x y {port 1}} {
 # on its origin. The sizes kept with it repeat the generator's own arithmetic: contact pitch
 # l + 0.29, ring 0.425 um outside the outer columns unless widened to make room for a gate
 # via. Ring vias cover 70% of the top and bottom sides, because at 100% they meet the side
-# vias at the corners.
+# vias at the corners. A drain or source via given as -1 or +1 is a single contact at the
+# column's top or bottom end, with metal1 only there.
 array set geometry {}
 
-proc device {cell generator type w l nf {x_to_guard 0.425}} {
+proc device {cell generator type w l nf {x_to_guard 0.425} {drain_via 100} {source_via 100}} {
     global geometry
     set gate_offset [expr {$type eq "n" ? 0.275 : 0.32}]
     set pitch [expr {$l + 0.29}]
@@ -64,7 +65,8 @@ proc device {cell generator type w l nf {x_to_guard 0.425}} {
     load $cell
     box values 0 0 0 0
     set parameters [sky130::${generator}_defaults]
-    foreach {key value} [list w $w l $l nf $nf guard 1 viagl 100 viagr 100 viagt 70 viagb 70] {
+    foreach {key value} [list w $w l $l nf $nf guard 1 viagl 100 viagr 100 viagt 70 viagb 70 \
+            viadrn $drain_via viasrc $source_via] {
         dict set parameters $key $value
     }
     if {$x_to_guard != 0.425} {
@@ -91,14 +93,17 @@ proc finger {cell i} {
 device si_cell_pj sky130_fd_pr__pfet_01v8 p 16 8 2               ;# MJ1 to MJ12
 device si_cell_pjc sky130_fd_pr__pfet_01v8 p 16 1 1              ;# MJC1 to MJC12
 device si_cell_pbl sky130_fd_pr__pfet_01v8 p 8 2 2               ;# MBL and MBM
-device si_cell_psw sky130_fd_pr__pfet_01v8_lvt p 0.75 0.35 1 1.1 ;# MSP1, MSP2, MDP
+device si_cell_psw sky130_fd_pr__pfet_01v8_lvt p 0.75 0.35 1 1.1 ;# MDP
+device si_cell_psw_first sky130_fd_pr__pfet_01v8_lvt p 0.75 0.35 1 1.1 +1 -1 ;# MSP1
+device si_cell_psw_last sky130_fd_pr__pfet_01v8_lvt p 0.75 0.35 1 1.1 -1 +1  ;# MSP2
 device si_cell_pio sky130_fd_pr__pfet_01v8_lvt p 4 0.35 1 1.1    ;# MOP, MPP
 device si_cell_pinv sky130_fd_pr__pfet_01v8 p 1 0.15 1 1.1
 device si_cell_nm sky130_fd_pr__nfet_01v8 n 4 4 4                ;# MM1 to MM4 and dummies
 device si_cell_nc sky130_fd_pr__nfet_01v8 n 10 0.5 2 1.2         ;# MC
 device si_cell_nb sky130_fd_pr__nfet_01v8_lvt n 5 0.5 2 1.2      ;# MB
 device si_cell_nbn sky130_fd_pr__nfet_01v8 n 2 2 1               ;# MBN
-device si_cell_nsw sky130_fd_pr__nfet_01v8_lvt n 0.75 0.15 1 1.1 ;# MSN1, MSN2
+device si_cell_nsw_first sky130_fd_pr__nfet_01v8_lvt n 0.75 0.15 1 1.1 -1 +1 ;# MSN1
+device si_cell_nsw_last sky130_fd_pr__nfet_01v8_lvt n 0.75 0.15 1 1.1 +1 -1  ;# MSN2
 device si_cell_ndum sky130_fd_pr__nfet_01v8_lvt n 0.79 0.15 1 1.1 ;# MDN
 device si_cell_nio sky130_fd_pr__nfet_01v8_lvt n 4 0.15 1 1.1    ;# MON, MPN
 device si_cell_ninv sky130_fd_pr__nfet_01v8 n 0.42 0.15 1 1.1
@@ -153,8 +158,12 @@ proc nmos {cell x} {
 }
 
 proc stub {net x y {direction v}} {
-    global track span
     via1 $x $y $direction
+    riser $net $x $y
+}
+
+proc riser {net x y} {
+    global track span
     set y_track $track($net)
     rect m2 [expr {$x - 0.13}] [expr {min($y, $y_track)}] [expr {$x + 0.13}] [expr {max($y, $y_track)}]
     via2 $x $y_track
@@ -163,15 +172,24 @@ proc stub {net x y {direction v}} {
 
 # A small device's gate leaves on one strip (side 1 top, -1 bottom), lengthened sideways
 # (direction -1 left, 1 right) past the columns to its via. The unused strip is widened to
-# metal1's minimum area, which the generator's strip misses below l = 0.5.
-proc gate_exit {cell x y net side direction} {
+# metal1's minimum area, which the generator's strip misses below l = 0.5. A jog moves the
+# riser further out on metal2.
+proc gate_exit {cell x y net side direction {jog 0}} {
     set gate [expr {$y + $side * [size $cell gate]}]
     set other [expr {$y - $side * [size $cell gate]}]
     set reach [expr {[size $cell hw] - 0.665}]
     set x_end [expr {$x + $direction * ($reach + 0.16)}]
     rect m1 [expr {min($x, $x_end)}] [expr {$gate - 0.115}] [expr {max($x, $x_end)}] [expr {$gate + 0.115}]
     rect m1 [expr {$x - 0.2}] [expr {$other - 0.115}] [expr {$x + 0.2}] [expr {$other + 0.115}]
-    stub $net [expr {$x + $direction * $reach}] $gate h
+    set x_via [expr {$x + $direction * $reach}]
+    if {$jog == 0} {
+        stub $net $x_via $gate h
+        return
+    }
+    via1 $x_via $gate h
+    set x_riser [expr {$x_via + $direction * $jog}]
+    rect m2 [expr {min($x_via, $x_riser) - 0.13}] [expr {$gate - 0.13}] [expr {max($x_via, $x_riser) + 0.13}] [expr {$gate + 0.13}]
+    riser $net $x_riser $gate
 }
 
 proc source_to_ring {cell x y bottom top} {
@@ -347,38 +365,44 @@ stub X $x_memory $y_lower
 
 # GATE SWITCH
 # Each half reads MSx1, dummy, MSx2 from left to right, with IO on the outer columns. The G
-# columns of a half join on a metal2 strip through the device centres, and one G line at
-# x_gate comes out of each half (metal2 from the NMOS half, metal4 from the PMOS half) to a
-# metal4 link below the tracks, which meets the G track west of the NMOS stubs. G wires that
-# ran beside the IO and control stubs put 5 fF between the held gate and IO. x_gate lies
-# midway between the NMOS dummy's control stub and MSP2's IO stub.
-proc switch_half {cell dummy x y_of gate_net dummy_net exit x_gate y_link} {
-    set y [$y_of $cell $x]
-    gate_exit $cell $x $y $gate_net $exit -1
-    stub IO [expr {$x + [column $cell 0]}] $y
-    set x_first [expr {$x + [column $cell 1]}]
-    via1 $x_first $y
+# columns of a half join on a metal2 strip, and one G line at x_gate comes out of each half
+# (metal2 from the NMOS half, metal4 from the PMOS half) to a metal4 link below the tracks,
+# which meets the G track west of the NMOS stubs. x_gate lies midway between the NMOS dummy's
+# control stub and MSP2's IO stub.
+# In hold, every fF between G and IO moves the doubled residue by about 0.2%, and IO coupling
+# to SMP_DELAYED, whose edge ends the sample while the PMOS switch still conducts, by about
+# 0.05% per fF. So each switch has a single contact at the end of each column: IO at the end
+# its stub leaves from, G at the other end with the G strip, and the control risers of the
+# NMOS switches are jogged away from their IO stubs.
+proc switch_half {first last dummy x y_of gate_net dummy_net exit x_gate y_link jog_first jog_last} {
+    set y [$y_of $first $x]
+    set y_io [expr {$y + $exit * 0.2}]
+    set y_g [expr {$y - $exit * 0.2}]
+    gate_exit $first $x $y $gate_net $exit -1 $jog_first
+    stub IO [expr {$x + [column $first 0]}] $y_io
+    set x_first [expr {$x + [column $first 1]}]
+    via1 $x_first $y_g
 
     set x [expr {$x + 5.2}]
-    set y [$y_of $dummy $x]
-    gate_exit $dummy $x $y $dummy_net $exit -1
-    rect m1 [expr {$x + [column $dummy 0] - 0.115}] [expr {$y - 0.2}] [expr {$x + [column $dummy 1] + 0.115}] [expr {$y + 0.2}]
-    via1 $x $y
+    set y_dummy [$y_of $dummy $x]
+    gate_exit $dummy $x $y_dummy $dummy_net $exit -1
+    rect m1 [expr {$x + [column $dummy 0] - 0.115}] [expr {$y_dummy - 0.36}] [expr {$x + [column $dummy 1] + 0.115}] [expr {$y_dummy + 0.36}]
+    via1 $x [expr {$y_dummy - $exit * 0.2}]
 
     set x [expr {$x + 5.2}]
-    set y [$y_of $cell $x]
-    gate_exit $cell $x $y $gate_net $exit 1
-    set x_last [expr {$x + [column $cell 0]}]
-    via1 $x_last $y
-    stub IO [expr {$x + [column $cell 1]}] $y
+    $y_of $last $x
+    gate_exit $last $x $y $gate_net $exit 1 $jog_last
+    set x_last [expr {$x + [column $last 0]}]
+    via1 $x_last $y_g
+    stub IO [expr {$x + [column $last 1]}] $y_io
 
-    rect m2 [expr {$x_first - 0.13}] [expr {$y - 0.13}] [expr {$x_last + 0.13}] [expr {$y + 0.13}]
+    rect m2 [expr {$x_first - 0.13}] [expr {$y_g - 0.13}] [expr {$x_last + 0.13}] [expr {$y_g + 0.13}]
     if {$y < $y_link} {
-        rect m2 [expr {$x_gate - 0.13}] $y [expr {$x_gate + 0.13}] $y_link
+        rect m2 [expr {$x_gate - 0.13}] $y_g [expr {$x_gate + 0.13}] $y_link
         set y_stack $y_link
     } else {
-        rect m4 [expr {$x_gate - 0.165}] $y_link [expr {$x_gate + 0.165}] $y
-        set y_stack $y
+        rect m4 [expr {$x_gate - 0.165}] $y_link [expr {$x_gate + 0.165}] $y_g
+        set y_stack $y_g
     }
     via2 $x_gate $y_stack
     via3 $x_gate $y_stack
@@ -386,13 +410,16 @@ proc switch_half {cell dummy x y_of gate_net dummy_net exit x_gate y_link} {
 }
 
 # The PMOS rings meet the J array's ring contacts, so x_switch is not free. At 64.65 um their
-# mcon strips came closer than 0.19 um (mcon.2).
+# mcon strips came closer than 0.19 um (mcon.2). The PMOS risers carry SMP_DELAYED_B, which
+# switches after both switches are open, and are jogged only to clear the NMOS ones.
 set x_switch 66.25
 set x_link 64.0
 set y_link 10.3
 set x_gate [expr {$x_switch + 8.46}]
-switch_half si_cell_nsw si_cell_ndum [expr {$x_switch + 1.8}] nmos SMP_DELAYED SMP_DELAYED_B 1 $x_gate $y_link
-switch_half si_cell_psw si_cell_psw $x_switch pmos SMP_DELAYED_B SMP_LATE -1 $x_gate $y_link
+switch_half si_cell_nsw_first si_cell_nsw_last si_cell_ndum [expr {$x_switch + 1.8}] nmos \
+    SMP_DELAYED SMP_DELAYED_B 1 $x_gate $y_link 1.5 3.75
+switch_half si_cell_psw_first si_cell_psw_last si_cell_psw $x_switch pmos \
+    SMP_DELAYED_B SMP_LATE -1 $x_gate $y_link 1.2 4.35
 rect m4 [expr {$x_link - 0.15}] $y_link [expr {$x_gate + 0.15}] [expr {$y_link + 0.3}]
 rect m4 [expr {$x_link - 0.15}] $y_link [expr {$x_link + 0.15}] $track(G)
 via3 $x_link $track(G)
@@ -440,16 +467,54 @@ via1 $x_tie $y_top h
 # metal3 line in the empty slot above G screens them. It is tied to the bottom plate's
 # metal4 strip.
 set y_shield [expr {$track(G) + 1.75}]
-rect m3 [expr {$x_memory - 9.0}] [expr {$y_shield - 0.165}] [expr {$x_link + 1.0}] [expr {$y_shield + 0.165}]
+set x_screen 43.75
+rect m3 [expr {$x_screen - 0.165}] [expr {$y_shield - 0.165}] [expr {$x_link + 1.0}] [expr {$y_shield + 0.165}]
 via3 $x_strip $y_shield
+
+# IO SHIELDS
+# VSS metal4 strips run up both sides of the hold capacitor, between its top plate and the
+# J array's IO lines. East of the changeover no track runs between IO and the switch controls,
+# so a VSS metal3 line at y_screen fills that slot. Metal2 lines hanging from it down to the
+# NMOS switch rings stand between the IO stubs and the SMP_DELAYED risers and the NMOS G line.
+set y_cap_top [expr {$y_cap + $cap_l / 2.0}]
+rect m4 [expr {$x_strip - 0.24}] $y_cap_bottom [expr {$x_strip + 0.24}] $y_cap_top
+rect m4 [expr {$x_screen - 0.24}] [expr {$y_shield - 0.165}] [expr {$x_screen + 0.24}] $y_cap_top
+via3 $x_screen $y_shield
+
+set y_screen 20.05
+rect m3 36.0 [expr {$y_screen - 0.165}] 84.0 [expr {$y_screen + 0.165}]
+via3 $x_strip $y_screen
+via3 $x_screen $y_screen
+set y_ring [expr {2 * [size si_cell_nsw_first hh]}]
+foreach x {66.8 77.15 79.7} {
+    rect m2 [expr {$x - 0.13}] [expr {$y_ring + 0.5}] [expr {$x + 0.13}] $y_screen
+    via2 $x $y_screen
+}
 
 # TRACKS AND PORTS
 foreach net {BUS VPARK ON SMP VBN} {
     lappend span($net) 0.4
 }
+# The IO track passes under the two G lines on a metal2 bridge, with a VSS metal3 plate
+# between them that hangs from the shield line. Crossing directly on metal3 put about 0.1 fF
+# between G and IO at each.
 foreach net $nets {
     set xs [lsort -real $span($net)]
-    rect m3 [expr {[lindex $xs 0] - 0.165}] [expr {$track($net) - 0.165}] [expr {[lindex $xs end] + 0.165}] [expr {$track($net) + 0.165}]
+    set y $track($net)
+    set x_from [expr {[lindex $xs 0] - 0.165}]
+    if {$net eq "IO"} {
+        foreach x_cross [list $x_drop $x_gate] {
+            set x_west [expr {$x_cross - 1.5}]
+            set x_east [expr {$x_cross + 1.5}]
+            rect m3 $x_from [expr {$y - 0.165}] [expr {$x_west + 0.165}] [expr {$y + 0.165}]
+            via2 $x_west $y
+            via2 $x_east $y
+            rect m2 $x_west [expr {$y - 0.13}] $x_east [expr {$y + 0.13}]
+            rect m3 [expr {$x_west + 0.63}] [expr {$y_screen - 0.165}] [expr {$x_east - 0.63}] [expr {$y + 0.2}]
+            set x_from [expr {$x_east - 0.165}]
+        }
+    }
+    rect m3 $x_from [expr {$y - 0.165}] [expr {[lindex $xs end] + 0.165}] [expr {$y + 0.165}]
 }
 
 rect m1 3.4 -0.115 [expr {$x_switch + 13.7}] 0.115

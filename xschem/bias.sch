@@ -347,3 +347,41 @@ C {devices/capa.sym} 680 1230 0 0 {name=C4 value=20f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 680 1200 0 0 {name=l154 lab=VBPC}
 C {devices/lab_pin.sym} 680 1260 0 0 {name=l155 lab=VSS}
 T {wire estimate} 620 1160 0 0 0.2 0.2 {}
+T {LINE DECOUPLING} -300 1340 0 0 0.4 0.4 {}
+T {Holds VBPC at the sampling loop's crossover (about 20 MHz). Without it the bus steps move the on-bus cascode gates and H's sample in P4 rings past the sample instant.} -300 1370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -100 1460 0 0 {name=MC1 L=17 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -80 1430 0 0 {name=l156 lab=VDD}
+C {devices/lab_pin.sym} -120 1460 0 0 {name=l157 lab=VBPC}
+C {devices/lab_pin.sym} -80 1490 0 0 {name=l158 lab=VDD}
+C {devices/lab_pin.sym} -80 1460 0 0 {name=l159 lab=VDD}
+T {MOS capacitor, 1.2 pF at ss_cold} -160 1400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 160 1460 0 0 {name=MC2 L=17 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 1430 0 0 {name=l160 lab=VDD}
+C {devices/lab_pin.sym} 140 1460 0 0 {name=l161 lab=VBPC}
+C {devices/lab_pin.sym} 180 1490 0 0 {name=l162 lab=VDD}
+C {devices/lab_pin.sym} 180 1460 0 0 {name=l163 lab=VDD}
+T {MOS capacitor, 1.2 pF at ss_cold} 100 1400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1460 0 0 {name=MC3 L=17 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 1430 0 0 {name=l164 lab=VDD}
+C {devices/lab_pin.sym} 400 1460 0 0 {name=l165 lab=VBPC}
+C {devices/lab_pin.sym} 440 1490 0 0 {name=l166 lab=VDD}
+C {devices/lab_pin.sym} 440 1460 0 0 {name=l167 lab=VDD}
+T {MOS capacitor, 1.2 pF at ss_cold} 360 1400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 680 1460 0 0 {name=MC4 L=17 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 700 1430 0 0 {name=l168 lab=VDD}
+C {devices/lab_pin.sym} 660 1460 0 0 {name=l169 lab=VBPC}
+C {devices/lab_pin.sym} 700 1490 0 0 {name=l170 lab=VDD}
+C {devices/lab_pin.sym} 700 1460 0 0 {name=l171 lab=VDD}
+T {MOS capacitor, 1.2 pF at ss_cold} 620 1400 0 0 0.2 0.2 {}
