@@ -67,9 +67,12 @@ test: setup
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# one simulation a core
+CORES ?= $(shell nproc)
+
 signoff: all
 	@cat signoff/pending
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run -j $(CORES) $$config || status=1; done; exit $$status
 
 # Everything from source: netlists, sequencer, measurement tests, sign-off.
 check: all test signoff

@@ -1,8 +1,10 @@
 adc8 doubling over the residue range, through the whole core
 
 * OPTIONS
-* The local slope must resolve 1 nA, so the step is held to 0.5 ns. A 5 ns step read
-* 0.34% at ss and -40 C, against 0.11% at 0.5 ns.
+* The local slope must resolve a few tenths of a nA. With reltol at 1e-4 the figures moved by
+* up to 0.02% with the step size alone, so the tolerance is tightened here and the step held to
+* 1 ns, where half the step or a ten times tighter tolerance moves them by 0.002% at most.
+.options reltol=1e-5
 
 * PARAMETERS
 * The residue comes from the real front end, VIN = 0.08 V + level * 0.64 V, and each run
@@ -55,7 +57,7 @@ foreach bit 1 0
     alterparam level = $&level
     alterparam bit = $bit
     reset
-    tran 0.5n $&t_stop
+    tran 0.5n $&t_stop 0 1n
     let residue = sentinel
     let doubled = sentinel
     let stored = sentinel

@@ -48,10 +48,10 @@ proc pin {name layer x y {port 1}} {
 # l + 0.29, ring 0.425 um outside the outer columns unless widened to make room for a gate
 # via. Ring vias cover 70% of the top and bottom sides, because at 100% they meet the side
 # vias at the corners. A drain or source via given as -1 or +1 is a single contact at the
-# column's top or bottom end, with metal1 only there.
+# column's top or bottom end, with metal1 only there. Coverage is the generator's diffcov.
 array set geometry {}
 
-proc device {cell generator type w l nf {x_to_guard 0.425} {drain_via 100} {source_via 100}} {
+proc device {cell generator type w l nf {x_to_guard 0.425} {drain_via 100} {source_via 100} {coverage 100}} {
     global geometry
     set gate_offset [expr {$type eq "n" ? 0.275 : 0.32}]
     set pitch [expr {$l + 0.29}]
@@ -66,7 +66,7 @@ proc device {cell generator type w l nf {x_to_guard 0.425} {drain_via 100} {sour
     box values 0 0 0 0
     set parameters [sky130::${generator}_defaults]
     foreach {key value} [list w $w l $l nf $nf guard 1 viagl 100 viagr 100 viagt 70 viagb 70 \
-            viadrn $drain_via viasrc $source_via] {
+            viadrn $drain_via viasrc $source_via diffcov $coverage] {
         dict set parameters $key $value
     }
     if {$x_to_guard != 0.425} {
@@ -94,16 +94,19 @@ device si_cell_pj sky130_fd_pr__pfet_01v8 p 16 8 2               ;# MJ1 to MJ12
 device si_cell_pjc sky130_fd_pr__pfet_01v8 p 16 1 1              ;# MJC1 to MJC12
 device si_cell_pbl sky130_fd_pr__pfet_01v8 p 8 2 2               ;# MBL and MBM
 device si_cell_psw sky130_fd_pr__pfet_01v8_lvt p 0.75 0.35 1 1.1 ;# MDP
-device si_cell_psw_first sky130_fd_pr__pfet_01v8_lvt p 0.75 0.35 1 1.1 +1 -1 ;# MSP1
-device si_cell_psw_last sky130_fd_pr__pfet_01v8_lvt p 0.75 0.35 1 1.1 -1 +1  ;# MSP2
+# The gate switches' diffusion contacts cover 20% of each column, the generator's least,
+# because the li that faces the other column is what couples IO into G inside the device.
+# At full coverage it gave 0.06 fF for each NMOS switch and 0.04 fF for each PMOS one.
+device si_cell_psw_first sky130_fd_pr__pfet_01v8_lvt p 0.75 0.35 1 1.1 +1 -1 20 ;# MSP1
+device si_cell_psw_last sky130_fd_pr__pfet_01v8_lvt p 0.75 0.35 1 1.1 -1 +1 20  ;# MSP2
 device si_cell_pio sky130_fd_pr__pfet_01v8_lvt p 4 0.35 1 1.1    ;# MOP, MPP
 device si_cell_pinv sky130_fd_pr__pfet_01v8 p 1 0.15 1 1.1
 device si_cell_nm sky130_fd_pr__nfet_01v8 n 4 4 4                ;# MM1 to MM4 and dummies
 device si_cell_nc sky130_fd_pr__nfet_01v8 n 10 0.5 2 1.2         ;# MC
 device si_cell_nb sky130_fd_pr__nfet_01v8_lvt n 5 0.5 2 1.2      ;# MB
 device si_cell_nbn sky130_fd_pr__nfet_01v8 n 2 2 1               ;# MBN
-device si_cell_nsw_first sky130_fd_pr__nfet_01v8_lvt n 0.75 0.15 1 1.1 -1 +1 ;# MSN1
-device si_cell_nsw_last sky130_fd_pr__nfet_01v8_lvt n 0.75 0.15 1 1.1 +1 -1  ;# MSN2
+device si_cell_nsw_first sky130_fd_pr__nfet_01v8_lvt n 0.75 0.15 1 1.1 -1 +1 20 ;# MSN1
+device si_cell_nsw_last sky130_fd_pr__nfet_01v8_lvt n 0.75 0.15 1 1.1 +1 -1 20  ;# MSN2
 device si_cell_ndum sky130_fd_pr__nfet_01v8_lvt n 0.79 0.15 1 1.1 ;# MDN
 device si_cell_nio sky130_fd_pr__nfet_01v8_lvt n 4 0.15 1 1.1    ;# MON, MPN
 device si_cell_ninv sky130_fd_pr__nfet_01v8 n 0.42 0.15 1 1.1
@@ -201,8 +204,8 @@ proc source_to_ring {cell x y bottom top} {
 # CURRENT SOURCE J
 # A unit is MJ (two fingers, drain JU in the middle) and MJC, whose rings share a side. MJ
 # sources go to the ring on metal1. VGR is taken from MJ's top strips and VCR from MJC's
-# bottom strip onto metal2 lines along each row. IO leaves MJC's drain on a metal3 line over
-# the column, which keeps it off the gate lines.
+# bottom strip onto metal2 lines along each row. IO leaves MJC's drain on a metal4 line over
+# the column (see IO LINES).
 proc current_unit {x y} {
     set x_cascode [expr {$x + 10.075}]
     place si_cell_pj $x $y
@@ -253,11 +256,6 @@ for {set side 0} {$side < 9} {incr side} {
 
 foreach net {VGR VCR} {
     rect m3 [expr {$collector($net) - 0.2}] [expr {$line($net,0) - 0.165}] [expr {$collector($net) + 0.2}] [expr {$line($net,2) + 0.165}]
-}
-for {set unit 0} {$unit < 4} {incr unit} {
-    set x [expr {$x_array + $unit * $unit_pitch + 10.075 + [column si_cell_pjc 1]}]
-    rect m3 [expr {$x - 0.2}] [expr {$track(IO) - 0.165}] [expr {$x + 0.2}] [expr {$line(IO,2) + 0.165}]
-    lappend span(IO) $x
 }
 
 # INVERTERS
@@ -462,6 +460,49 @@ via2 $x_tie $y_top
 rect m3 [expr {$x_tie - 0.25}] [expr {$y_top - 0.25}] [expr {$x_tie + 0.25}] [expr {$y_top + 0.25}]
 via1 $x_tie $y_top h
 
+# IO LINES
+# IO rises from its track to the J array on metal4 over a VDD metal3 plane that covers the
+# array, so the lines do not see the MJ gates. On metal3 they coupled 9.1 fF into VGR, which
+# kicks the J bias of every cell. Around the hold capacitor the plane is cut back from the IO
+# line west of it to the via holes of the one east of it, which clears capm.11 and capm.2b.
+set x_io {}
+for {set unit 0} {$unit < 4} {incr unit} {
+    lappend x_io [expr {$x_array + $unit * $unit_pitch + 10.075 + [column si_cell_pjc 1]}]
+}
+set x_plane_west [expr {$x_array - 8.86}]
+set x_plane_east [expr {[lindex $x_io end] - 0.7}]
+set y_plane_top [expr {$y_pmos + 3 * $row_pitch}]
+set x_cut_west [lindex $x_io 1]
+set x_cut_east [expr {[lindex $x_io 2] + 0.7}]
+set y_cut_top [expr {$y_cap + $cap_l / 2.0 + 1.6}]
+rect m3 $x_plane_west $y_pmos $x_plane_east $y_plane_top
+box [um $x_cut_west] [um $y_pmos] [um $x_cut_east] [um $y_cut_top]
+erase m3
+
+foreach x $x_io {
+    via3 $x $track(IO)
+    rect m4 [expr {$x - 0.15}] $track(IO) [expr {$x + 0.15}] [expr {$line(IO,2) + 0.165}]
+    lappend span(IO) $x
+
+    # via holes and plane ties to the ring side west of the column
+    for {set row 0} {$row < 3} {incr row} {
+        set y $line(IO,$row)
+        box [um [expr {$x - 0.7}]] [um [expr {$y - 0.7}]] [um [expr {$x + 0.7}]] [um [expr {$y + 0.7}]]
+        erase m3
+        rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+        via2 $x $y
+        via3 $x $y
+
+        set x_tie [expr {$x - 1.86}]
+        set y_tie [expr {$y + 6.0}]
+        if {$x_tie > $x_cut_west && $x_tie < $x_cut_east && $y_tie < $y_cut_top} {
+            continue
+        }
+        via1 $x_tie $y_tie
+        via2 $x_tie $y_tie
+    }
+}
+
 # G TRACK SHIELD
 # East of the memory device no track runs between G and the switch control lines, so a VSS
 # metal3 line in the empty slot above G screens them. It is tied to the bottom plate's
@@ -491,21 +532,27 @@ foreach x {66.8 77.15 79.7} {
     via2 $x $y_screen
 }
 
+# VSS plate under the G link where it crosses MSN1's IO stub
+via2 66.8 $y_link
+rect m3 65.2 [expr {$y_link - 2.3}] 70.0 [expr {$y_link + 1.3}]
+
 # TRACKS AND PORTS
 foreach net {BUS VPARK ON SMP VBN} {
     lappend span($net) 0.4
 }
-# The IO track passes under the two G lines on a metal2 bridge, with a VSS metal3 plate
-# between them that hangs from the shield line. Crossing directly on metal3 put about 0.1 fF
-# between G and IO at each.
+# The IO track passes on metal2 bridges under the hold capacitor, where the G drop crosses
+# it, and under the PMOS G line, with a VSS metal3 plate above each that hangs from the
+# shield line. Crossing the G lines directly on metal3 put about 0.1 fF between G and IO at
+# each, and the metal3 track under the capacitor had 0.05 fF of fringe to its top plate. The
+# first bridge starts east of the PB stub and of the shield's via at x_screen.
 foreach net $nets {
     set xs [lsort -real $span($net)]
     set y $track($net)
     set x_from [expr {[lindex $xs 0] - 0.165}]
     if {$net eq "IO"} {
-        foreach x_cross [list $x_drop $x_gate] {
-            set x_west [expr {$x_cross - 1.5}]
-            set x_east [expr {$x_cross + 1.5}]
+        set bridges [list [expr {[lindex $x_io 1] + 0.9}] [lindex $x_io 2] \
+            [expr {$x_gate - 1.5}] [expr {$x_gate + 1.5}]]
+        foreach {x_west x_east} $bridges {
             rect m3 $x_from [expr {$y - 0.165}] [expr {$x_west + 0.165}] [expr {$y + 0.165}]
             via2 $x_west $y
             via2 $x_east $y

@@ -27,7 +27,34 @@ conv took 877 s at ff_hot and 945 s at ss_cold, inside the 15 minute budget for 
 first conv run at tt used trapezoidal integration. Every later run uses gear, which the held
 currents need (see the note on trapezoidal ringing).
 
-## Runs of 2026-12-22
+## Whole sign-off run, commit 84fac87
+
+`signoff run signoff/adc8.toml -j 4` in a clean clone of commit 84fac87 (ref_array extracted,
+si_cell as its schematic), started 2026-12-22 14:51 UTC while two helper simulations shared
+the machine. It ended SIGNOFF OPEN after 1944 s of wall time and 7128 s of user CPU time. The
+table gives the wall time of each bench's runs, from the creation of each run's deck to the last
+write of its log, so it includes signoff's set-up of the run.
+
+| bench | runs | sum over runs | longest run |
+|---|---|---|---|
+| conv | 3 | 1254 s | 437 s |
+| dbl | 6 | 1379 s | 241 s |
+| fe | 30 | 1851 s | 84 s |
+| cmp_ofs | 90 | 2345 s | 40 s |
+| cmp_t | 6 | 281 s | 56 s |
+| bias_up | 6 | 131 s | 23 s |
+| idd | 1 | 118 s | 118 s |
+| si_pm, vi_ref_pm, vi_in_pm, cmp_pm | 30 | 67 s | 11 s |
+
+The earlier CPU times of 2026-12-22 below (conv 1355 s and more) were taken while up to eight
+helper and CI simulations shared the machine, and they overstate a quiet machine's by three to
+four times. On a quiet machine conv takes 354 s of CPU at tt, fe 44 s for the nominal sample at
+tt, and one cmp_ofs sample 21 to 29 s.
+
+CI on commit 84fac87 ran for 3799 s. `make check` now passes the core count to `signoff run`
+(`-j`, from `nproc`), so that every core takes one simulation.
+
+## Earlier runs of 2026-12-22
 
 CPU time (user) of `signoff sim signoff/adc8.toml BENCH --corner C` with the benches on the real
 bias and reference, ref_array extracted and si_cell as its schematic. The machine was shared with

@@ -69,7 +69,7 @@ comp_time holds at every corner and cmp_ofs, the only shorter alternative, is a 
 
 ## Bias start-up
 
-The bias misses its start-up rows at ss_cold_res_low. From the 5 us ramp every watched waveform
+On the run above (commit f16d427) the bias missed its start-up rows at ss_cold_res_low. From the 5 us ramp every watched waveform
 settles late: the bias's own n-unit and p-unit at 13.6 and 13.4 us, VGR at 16.2 us and VBPC last
 at 16.4 us. The forced start takes 15.3 us. The crossing is not the cause. With the same
 netlists and deck, the locked ss_cold corner at -40 C gives 18.7 us from the ramp and 16.0 us
@@ -77,8 +77,16 @@ forced, so the row is missed there as well. At ff_hot_low_vdd the figure is 9.67
 0.33 us inside the limit, where ff_hot at 1.9 V and 125 C gives 6.96 us.
 
 The circuit was not changed for this note. The bias schematic and bench bias_up were being
-changed in the work tree during the run, so these figures must be taken again once that work
-is in.
+changed in the work tree during the run, so these figures had to be taken again once that work
+was in.
+
+`crossings/run.sh bias_up` on commit 84fac87 (the repaired bias with its 4.8 pF on VBPC, the
+whole core as the load) gave the figures below, so both crossings now meet the start-up rows.
+
+| corner | t_us | t_forced_us | t_ramp10ms_us | status |
+|---|---|---|---|---|
+| ss_cold_res_low | 5.78 us | 3.80 us | 0 us | met |
+| ff_hot_low_vdd | 8.05 us | 8.05 us | 0 us | met |
 
 ## Other observations
 

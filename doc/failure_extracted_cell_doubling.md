@@ -88,3 +88,97 @@ IO coupling -0.001%. About 0.2 fF of the 0.43 fF left between G and IO is the fo
 own columns, so the gate switch's drawing cannot take the doubled error much lower. IO to VGR
 is the largest term left in the stored residue. A VDD metal2 band beside the IO lines took
 only 1.2 fF off it in a scratch extraction, and it was not kept. Neither was tested further.
+
+## VGR plane and switch contacts
+
+A second pass on the drawn cell cut the two couplings that the first one left, IO to VGR and
+G to IO. The changes are in `layout/si_cell.tcl`:
+
+- Over the J array the IO lines run on metal4 above a VDD metal3 plane, which is tied to the
+  ring sides west of each MJC column. On metal3 the lines saw the MJ gates next to them, which
+  gave 8.5 of the 9.1 fF between IO and VGR. The plane is cut back around the hold capacitor
+  to clear capm.11 and capm.2b.
+- The four gate switches draw their diffusion contacts at 20% coverage (the generator's
+  `diffcov`, at its minimum), which shortens the li that faces the other column. With full
+  contacts the switches' own columns gave 0.2 fF of G to IO, and now they give 0.1 fF.
+- The IO track passes under the hold capacitor on a metal2 bridge with a VSS metal3 plate
+  above it, as at the G line crossings. On metal3 it had 0.05 fF of fringe to the top plate.
+- A VSS metal3 plate lies under the G link where the link crosses MSN1's IO stub.
+
+Device sizes, the hold capacitor and the 2 x 2 memory device are unchanged, and the area stays
+7074.8 um². IO carries 7 fF more than before, and VGR 72 fF more to VDD in each cell, which
+is small beside the MJ gates on that line.
+
+We bisected again on the reduced dbl deck, now with the figures after each step.
+
+| reduced run, ss_cold, -40 C | doubled (%) | stored, b = 0 (%) |
+|---|---|---|
+| schematic cell | -0.013 | -0.067 |
+| drawn, before this pass | -0.168 | -0.792 |
+| VGR plane | -0.122 | -0.350 |
+| and 20% switch contacts | -0.097 | -0.280 |
+| and IO bridge under the capacitor | -0.087 | -0.253 |
+| and plate under the G link (final) | -0.077 | -0.222 |
+| final, no G to IO | -0.022 | -0.068 |
+| final, no capacitor on IO | -0.007 | -0.043 |
+
+At 125 C the final cell reads -0.053% and -0.255% in the same reduced run, against -0.006%
+and -0.065% on the schematic. Removing G to IO gives -0.013% and -0.128%, removing IO to
+SMP_DELAYED as well gives +0.001% and -0.087%, and removing every IO coupling gives 0.000% and
+-0.045%.
+
+### Results
+
+Extracted wiring capacitance (`signoff extract signoff/si_cell.toml si_cell`, Magic, c only).
+
+| coupling | before (fF) | after (fF) |
+|---|---|---|
+| G to IO | 0.429 | 0.252 |
+| IO to VGR | 9.123 | 0.351 |
+| IO to SMP_DELAYED | 0.543 | 0.534 |
+| IO to SMP_DELAYED_B | 1.170 | 1.087 |
+| IO to VCR | 13.705 | 11.061 |
+| IO to VDD | 36.57 | 54.09 |
+| G to VGR | 0.647 | 0.381 |
+| G to VSS | 68.74 | 69.37 |
+| IO, every wiring capacitor | 112.3 | 119.6 |
+
+The dbl bench of the converter configuration with si_cell given its layout key in a scratch
+copy (`signoff sim CONFIG dbl --corner CORNER --at temp=T`). The schematic column is
+`signoff/adc8.toml` itself, and the before column a scratch copy pointing at the layout of
+the first repair, all run on the same tree.
+
+| corner | temp (C) | gain error (%) | schematic cell | drawn, before | drawn, after |
+|---|---|---|---|---|---|
+| ss_cold | -40 | doubled | -0.027 | -0.178 | -0.083 |
+| ss_cold | -40 | stored, b = 0 | -0.075 | -0.810 | -0.235 |
+| ss_cold | -40 | stored, b = 1 | -0.159 | -1.115 | -0.379 |
+| ss_cold | 125 | doubled | -0.017 | -0.144 | -0.062 |
+| ss_cold | 125 | stored, b = 0 | -0.134 | -1.119 | -0.424 |
+| ss_cold | 125 | stored, b = 1 | -0.243 | -1.282 | -0.563 |
+| ff_hot | -40 | doubled | +0.012 | not run | -0.033 |
+| ff_hot | -40 | stored, b = 0 | -0.030 | not run | -0.126 |
+| ff_hot | -40 | stored, b = 1 | -0.084 | not run | -0.185 |
+| ff_hot | 125 | doubled | -0.009 | not run | -0.044 |
+| ff_hot | 125 | stored, b = 0 | -0.052 | not run | -0.194 |
+| ff_hot | 125 | stored, b = 1 | -0.150 | not run | -0.296 |
+
+`signoff run signoff/si_cell.toml` ends SIGNOFF PASS, with pm_si at 54.6 degrees at worst
+(ss_cold, -40 C), against 51.9 before.
+
+### Still open
+
+The drawn cell is still 0.035 to 0.056% off the schematic in the doubled residue and 0.1 to
+0.32% in the stored one. G to IO is most of it, at about 0.22% of doubled and 0.6% of stored
+slope per fF at -40 C. Of the 0.25 fF left, the switches' own li columns give 0.10 fF at the
+least contact coverage, their via pads and G strips 0.04 fF, and the G link and the PMOS G
+line and strip about 0.09 fF against the switch IO stubs and the bridge at x_gate. The next
+term is IO to SMP_DELAYED, of which 0.17 fF sits at each NMOS switch, between its IO column
+and stub and its own gate strip and riser.
+
+Three changes did too little and were not kept, each judged on a scratch extraction:
+
+- the VSS metal4 strips beside the capacitor taken 3 um above its top (no change),
+- a VSS metal3 strip between the PMOS G line and MSP2's IO stub (no change),
+- the NMOS switch gates taken out on their bottom strips, so that the IO stubs no longer
+  cross them (IO to SMP_DELAYED down by 0.06 fF).

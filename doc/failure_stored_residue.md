@@ -88,3 +88,128 @@ capacitors read the same. There H carries 0.5 I_ref in P4 with the bus at 0.65 V
 still settles with a time constant of about 17 ns at the sample instant (0.1 mV in the last
 20 ns). The larger hold capacitor (16 x 33 um) and the low gm at that current set it. No repair
 is made yet.
+
+## Stored residue at ss_cold after the shield
+
+With the shield and the VBPC capacitors in, `signoff sim signoff/adc8.toml dbl --corner ss_cold
+--at temp=125` reads -0.243 % for the stored residue with b = 1 and -0.134 % with b = 0, and the
+run at -40 C reads -0.159 %. The error of the b = 1 case runs from +28.6 nA at r = 0 to -32.7 nA
+at r = I_ref, so the stored value is short in magnitude at both ends. Its slope is -0.11 to
+-0.13 % per step inside the range and about twice that on the first and last steps.
+
+We traced it in scratch copies of the `dbl` deck that this command writes, with b = 1 and
+zero-volt sources in series with each cell's bus switches, J array and memory device and with
+the reference's bus switches. The scratch base reproduces the signed-off figures (-0.244 % at
+125 C, -0.157 % at -40 C).
+
+### Cascode headroom
+
+No cascode or unit is in triode at either end of the bus. The values below are from an operating
+point at ss_cold, with the node ranges taken at every sample instant of the nine residues.
+
+| device | V_DS at 125 C | V_DSsat at 125 C | V_DS at -40 C | V_DSsat at -40 C |
+|---|---|---|---|---|
+| J unit, W32 L8 | 0.358 V | 0.155 V | 0.210 V | 0.118 V |
+| J cascode, W16 L1 (IO 0.64 to 1.03 V, 0.71 to 1.07 V at -40 C) | 0.70 to 0.31 V | 0.103 V | 0.78 to 0.42 V | 0.073 V |
+| I_ref unit | 0.358 V | 0.155 V | 0.210 V | 0.118 V |
+| I_ref cascode (RO up to 1.05 V, 1.07 V at -40 C) | 0.65 to 0.29 V | 0.104 V | down to 0.42 V | 0.073 V |
+
+The J unit at -40 C sits 92 mV above V_DSsat, and its gds is 0.48 uS against 0.12 uS at 125 C.
+A whole J array therefore has an output conductance of 13 nS at -40 C and 6.2 nS at 125 C, both
+from the device gds and from the current change between cells whose IO nodes differ. The memory
+side of a held cell (regulated cascode) adds about 2 nS. This static term is worth 2 to 4 nA per
+transfer and matters at -40 C only.
+
+### Mechanism
+
+The stored value passes through J at six instants. With J(k) the J array current at the sample
+instant of bench phase k, the stored residue read in phase 8 is
+
+    stored = 2 r - I_ref(6) + 2 J(7) - J(8) - 3 J(6) + 2 J(3) + 2 J(4) - 2 J(2)
+
+where r is the residue read in phase 2 and I_ref(6) the reference current in P4. The J terms
+cancel only if J is the same at every instant. It is not, because VGR is still moving at the
+sample instants. Each reference steering edge moves the RO rail by the bus voltage of P4 minus
+VPARK, and both depend on the residue (RO steps by +0.15 V at r = 0 and by -0.36 V at r = I_ref
+at the start of P4). The reference loop recovers with a time constant of about 115 ns, close to
+the 125 ns from the phase edge to the sample instant, which is the worst case for a disturbance
+of this kind. At the P4 sample instant VGR is +9 uV off at r = 0 and -18 uV off at r = I_ref, so
+J differs by 10 nA between the two ends.
+
+The second term is the settling of the sampling cell at its lowest current. H samples
+0.5 I_ref in P4 at r = I_ref, and A samples 0.5 I_ref in P7 at r = 0. The gate then settles with
+a time constant of 16 ns at ss_cold and 125 C (11.5 ns at 0.75 I_ref) and is still moving by
+35 uV per 10 ns at the sample instant, which leaves about 5 nA. This is the extra error of the
+first and last steps, in the b = 0 case as well (r = I_ref/2, where H also carries 0.5 I_ref).
+
+Split of the error at ss_cold and 125 C, b = 1, in nA (measured minus ideal):
+
+| residue | total | J terms | I_ref in P4 | rest (memory devices) |
+|---|---|---|---|---|
+| 0 | +28.6 | +16.4 | +0.4 | +11.9 |
+| I_ref/2 | -0.6 | -5.6 | -2.1 | +7.2 |
+| I_ref | -32.7 | -29.6 | -4.8 | +1.6 |
+
+Per interior step the J terms give -5.3 nA and the reference -0.6 nA. The rest is flat inside the
+range and falls by 3.6 and 4.8 nA on the first and last steps.
+
+### Localising runs
+
+Each run changes one thing in the scratch deck at ss_cold and 125 C. Ideal elements were used
+for localising only. The figures are the stored error at r = 0 and r = I_ref.
+
+| run | r = 0 | r = I_ref |
+|---|---|---|
+| base | +28.6 nA | -32.7 nA |
+| RTOP to RO coupling (1.46 fF) removed | +22.3 nA | -21.2 nA |
+| schematic ref_array | +21.8 nA | -16.1 nA |
+| OTA bias lines from ideal copies | +28.3 nA | -32.8 nA |
+| VCR from an ideal copy for cells and array | +32.2 nA | -39.1 nA |
+| cells' J gates on an ideal copy of VGR | +35.6 nA | -71.9 nA |
+
+The disturbance on VGR starts in vi_ref. Of the span of the J terms (46 nA), the drawn coupling
+from RO to RTOP carries about 40 %, and the schematic array still keeps half. The VCR kick partly
+cancels it and the J gates of the cells damp it, so neither is a cause.
+
+Runs over all nine residues give the worst local slope of the b = 1 case:
+
+| run | 125 C | -40 C |
+|---|---|---|
+| base | -0.244 % | -0.157 % |
+| 100 pF ideal from VGR to VDD | -0.190 % | |
+| 1 nF ideal from VGR to VDD | -0.170 % | |
+| 100 kOhm between VGR and the cells' J gates | -0.227 % | |
+| VCR 0.1 V below VBPC (ideal source in place of the strap) | -0.239 % | -0.132 % |
+| own park block for the reference array | -0.204 % | -0.186 % |
+| si_cell with 13 J units | -0.180 % | |
+| si_cell with CG 16 x 25 um | -0.176 % | |
+| CG 16 x 25 um and 100 pF on VGR | -0.124 % | -0.131 % |
+| 13 J units, VCR 0.1 V lower | -0.172 % | -0.117 % |
+| same, RTOP to RO coupling removed | -0.129 % | -0.092 % |
+| same, and own park block for the reference array | -0.108 % | -0.082 % |
+
+The last set gives -0.073 % for b = 0 at 125 C (-0.134 % in the base). At ff_hot the tree reads
+-0.150 % at 125 C and -0.084 % at -40 C (`signoff sim signoff/adc8.toml dbl --corner ff_hot
+--at temp=125` and `--at temp=-40`), so the row misses there too, by a hair. The last set reads
+-0.089 and -0.069 % at ff_hot in the scratch deck.
+
+### Repair
+
+No change within bias, vi_ref and adc8_core holds the row. Even an ideal 1 nF on VGR leaves
+-0.170 % at 125 C, because the settling at 0.5 I_ref is in si_cell. We therefore changed no file
+and propose the following, in order of effect:
+
+- si_cell: faster settling at the lowest cell current, either 13 J units in place of 12 (cell
+  current 0.625 to 2.625 I_ref, about 3 uA more per cell) or CG 16 x 25 um in place of
+  16 x 33 um. Either cuts the end steps' rest from about 5 nA to 2 nA or less. pm_si, droop and
+  charge injection must be rerun for the chosen one.
+- ref_array layout: remove the 1.46 fF left between RTOP and RO.
+- bias: VCR 0.1 V lower for the cells and the reference array. This gives the J and I_ref units
+  0.31 V at -40 C, and the cascodes keep at least 0.19 V at 125 C. It should be a line of its
+  own, because the input copy in vi_in_mirror also sits on VBPC and has little headroom at a
+  high bus.
+- adc8_core: the reference array parks on its own park block, so that RO no longer steps with the
+  VPARK level set by the parked holder.
+
+Still open are tt for these sets, the b = 0 case for all but the last set at ss_cold and 125 C,
+and a jitter of about 1.5 nA between adjacent residues at ss_cold and -40 C, which is not traced.
