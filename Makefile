@@ -84,7 +84,7 @@ check: all test signoff
 CONVERT_LOG := build/signoff/adc8.sim.conv/spec/conv/tt/post.log
 
 convert: all setup
-	@echo "convert: eight conversions at tt, one ngspice thread, about 11 minutes (646 s CPU)"
+	@echo "convert: eight conversions at tt, one ngspice thread, about 6 minutes (354 s CPU on 2026-12-22)"
 	@rm -f $(CONVERT_LOG)
 	@signoff sim signoff/adc8.toml conv --corner tt --samples 0 >build/convert.log 2>&1 \
 	  || echo "convert: signoff sim reports open rows, see build/convert.log"

@@ -22,11 +22,13 @@ adc8 doubling over the residue range, through the whole core
 
 * PHASES
 * 0 input into A, 1 A and pedestal into H, 2 H into the meter (r), 3 A from H, 4 B from H,
-* 5 A and B into the meter (2r), 6 H from A, B and bit*I_ref, 7 A from H, 8 A into the meter
-* (2r - bit*I_ref), 9 I_ref into the meter.
+* 5 A, B and I_ref into the meter (I_ref - 2r), 6 H from A, B and bit*I_ref, 7 A from H,
+* 8 A into the meter (2r - bit*I_ref), 9 I_ref into the meter.
+* The reference is steered as the sequencer steers it: onto the bus with the compare phase,
+* kept there into P4 when bit = 1 and parked at P4 when bit = 0.
 xin_on in_on phase_control s1=0
 xped_on ped_on phase_control s1=1
-xref_on ref_on phase_control s1=6 a1={bit} s2=9
+xref_on ref_on phase_control s1=5 w1={1+bit} s2=9
 xh_on h_on phase_control s1=1 w1=4 s2=6 w2=2
 xh_smp h_smp phase_control level0=1 s1=1 w1=0.5 s2=6 w2=0.5
 xa_on a_on phase_control s1=0 w1=2 s2=3 s3=5 w3=4
@@ -79,7 +81,7 @@ foreach bit 1 0
       break
     end
     let const.i_ref_measured = i_ref_run
-    let doubled = -doubled
+    let doubled = i_ref_run - doubled
     let stored = -stored
     let twice = 2*residue
     let remainder = twice - $bit*i_ref_run

@@ -6,7 +6,11 @@ worst corner. A second reading of the plan added cases R2-1 to R2-3. Each findin
 with the case that shows it, its severity, what was done, and the bench or run that covers it.
 Cases R3-1 to R3-9 come from the review of the first converter and its repairs. The change to
 the bias lines in R3-1 was read by a reviewer who had no part in it and had only the
-specification and the changed plan; its findings are R3-10 to R3-12.
+specification and the changed plan; its findings are R3-10 to R3-12. A repair proposed for the
+doubling row (a lower cascode line for the cells and the reference, a park block of its own for
+the reference, 13 J units a cell) was read the same way before any of it was built; its
+findings are R3-13 to R3-17. The row was then met by a smaller hold capacitor, the bench fix of
+R3-14 and the RTOP crossings of the drawn reference array, so that change was not built.
 
 .. list-table::
    :header-rows: 1
@@ -164,8 +168,14 @@ specification and the changed plan; its findings are R3-10 to R3-12.
        rest: separate switch contacts, jogged control risers, VSS shields and bridges took G-IO
        to 0.43 fF and IO-SMP_DELAYED from 3.6 to 0.54 fF. The extracted cell still reads
        -0.185 % (doubled) and -1.56 % (stored, b = 1) in ``dbl`` at ss_cold and -40 C, against
-       -0.019 % and -0.515 % for the schematic, with IO-VGR (9.1 fF) the largest term left, so
-       the converter simulates the schematic cell and the item stays on the pending list.
+       -0.019 % and -0.515 % for the schematic, with IO-VGR (9.1 fF) the largest term left. A
+       third pass put the J array's IO lines on metal4 over a VDD metal3 plane (IO-VGR 0.35 fF),
+       set the gate switches' contacts to the least coverage and bridged IO under the hold
+       capacitor (G-IO 0.25 fF). The drawn cell then reads -0.083, -0.235 and -0.379 % (doubled,
+       stored b = 0, b = 1) at ss_cold and -40 C against -0.027, -0.075 and -0.159 % for the
+       schematic, and -0.563 % with b = 1 at 125 C. About 0.1 fF of G-IO lies inside the switch
+       devices. The converter still simulates the schematic cell and the item stays on the
+       pending list.
      - ``dbl`` on the extracted cell; ``signoff/si_cell.toml``
    * - R3-10
      - Review of the bias-line change, cases 1 and 2: every PMOS cascode gate hangs on VBPC, so the
@@ -183,9 +193,14 @@ specification and the changed plan; its findings are R3-10 to R3-12.
        sense node, so VGR was still 10 to 40 uV off 125 ns after each bus step. Bus steps also
        moved VCR through the cascodes' gate-drain capacitance, and H's sample rang for about
        23 ns. Fixes: a VDD metal1 line between RTOP and RO (1.46 fF left) and 4.8 pF of PMOS
-       capacitance on VBPC in bias. Left open: at ss_cold and 125 C, H at 0.5 I_ref (bus near
-       0.65 V) still settles with about 17 ns at the sample instant, so the last step reads
-       about -0.18 %. The doubling rows stay pending with that figure.
+       capacitance on VBPC in bias. A later trace found every unit and cascode at least 90 mV
+       above V_DSsat at both ends of the bus. What is left is VGR still moving at the sample
+       instants (the reference loop recovers with about 115 ns against the 125 ns to the
+       sample) and the sampling cell's 16 ns settling at 0.5 I_ref at ss and 125 C. With
+       ``dbl`` steering the reference as the sequencer does (R3-14), the RO stubs crossing RTOP
+       on metal 3 under a VDD cover (RTOP to RO 1.46 to 0.026 fF) and the hold capacitor cut
+       from 16 x 33 to 16 x 20 um, the stored residue with b = 1 reads -0.102 % at worst
+       (ss_cold, 125 C) and the doubling rows are met at every corner.
      - ``dbl`` cases ``stored_b1`` and ``stored_b0`` at ss_cold, both ends
    * - R3-11
      - Review, case 3: the 10 us wake-up rests on one conversion start per corner; fast and slow
@@ -201,3 +216,58 @@ specification and the changed plan; its findings are R3-10 to R3-12.
      - minor
      - Open. A loop-gain ``.ac`` bench on the driver, with the next bias work.
      - none yet
+   * - R3-13
+     - Review of the proposed repair, case 1: the scratch runs that gave -0.108 % held the lower
+       cascode line with an ideal source. A real line from a diode branch of 5 to 10 uA on about
+       10 pF recovers with 100 to 170 ns, the same ratio to the 125 ns before the sample that
+       made VGR fail, and the line would carry the Cgd kicks of every cell's J cascodes and of
+       the reference cascodes, with fewer gates to dilute them than VBPC has now.
+     - serious
+     - The change was not built (see R3-17). Any later second cascode line is run in ``dbl`` and
+       ``cmp_ofs`` at ss_cold and ff_hot with its real driver and whole load first.
+     - ``dbl``, ``cmp_ofs`` with the real line
+   * - R3-14
+     - Review, case 2: in the converter the reference stays on BUS from P3 into P4 when b = 1,
+       so its output rail moves from the comparator's input level to H's level and never visits
+       VPARK. ``dbl`` turns the reference on only in P4, so the rail step it applies, and the
+       benefit measured for a separate park node, need not be the converter's. The 1.46 fF left
+       from RO to RTOP is untouched by the proposal.
+     - serious
+     - ``dbl`` now steers the reference as the sequencer does (on with the compare phase, kept
+       or parked at P4 by b). The stored residue with b = 1 then reads -0.215 % at ss_cold and
+       125 C (-0.243 % before) and is met at every other corner and temperature. Cutting the
+       RO to RTOP coupling in the drawing is still open.
+     - ``dbl``
+   * - R3-15
+     - Review, cases 3 and 4: a decoupled second line starts at VDD with every cascode on it
+       off, so the lines come up in the order VBN, VBPC, the new line, VGR, and the reference
+       loop is open meanwhile. Its 0.1 V offset from two diode branches does not track the
+       cascodes' needs from -40 to 125 C or at the crossing with low resistors, where I_ref is
+       31 uA. The reference's pass cascode has no stated line.
+     - moderate
+     - The change was not built (see R3-17), so the bias keeps its one cascode line, whose
+       start-up ``bias_up`` covers with the whole core as its load.
+     - ``bias_up``, crossings
+   * - R3-16
+     - Review, cases 6 and 7: without the parked reference as a standing sink, the park block
+       must source up to about 28 uA in range and more after an overrange; the second park block
+       only sinks and takes a step of I_ref just before the strobe. No park bench shows either
+       loop stable, and make-before-break steering could join the two park nodes at a phase edge.
+     - moderate
+     - The change was not built (see R3-17), so the reference still parks on the one VPARK. The
+       park leaf is a pair of replica-biased source and sink followers with no feedback loop of
+       its own, so it has no stability row. The overrange case with a following conversion is
+       run at tt in ``overrange``.
+     - ``overrange`` (outside CI)
+   * - R3-17
+     - Review, cases 8, 10 and 11: 13 J units give a time constant of about 14 ns at the lowest
+       current, still marginal; the smaller hold capacitor instead raises injection and droop by
+       1.32 and kT/C noise by 1.15. 13 units break the cell's 4 x 3 drawing, and the supply
+       current rises by 30 to 35 uA at tt, not 15 uA.
+     - moderate
+     - The hold capacitor was made smaller (16 x 20 um) and the J count kept at 12, so the drawing
+       and the supply current stay. ``dbl`` at ss and 125 C was run with 16 x 25, 16 x 20 and 13
+       units. The smaller capacitor costs about 1.36 times the injection and droop and 1.16
+       times the kT/C noise of a held current; pm_si reads 54.1 deg and the copy's droop
+       -5.8 nA over 750 ns at tt. The noise estimate belongs to the model's work.
+     - ``dbl``, ``si_pm``, ``droop``

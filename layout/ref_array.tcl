@@ -8,6 +8,7 @@ set edge 75.3                       ;# half width of taps and rails
 set band 65.5                       ;# half width of the gate and cascode lines
 set bus_y {RTOP -65.7 RO -67.5 DO -69.1}
 set shield_y -66.6                   ;# VDD line between RTOP and RO
+array set cover_y {bottom -66.9 top -63.95}   ;# VDD cover over RTOP, under 3 um wide
 
 # Pass (P), reference (R) and pedestal (D) units by row and column. P and R are each
 # point-symmetric about D, and every other place in the 5 x 9 grid holds a dummy.
@@ -114,12 +115,23 @@ proc unit {col row kind} {
 }
 
 proc cascode {track bus} {
-    global casc_y
+    global casc_y bus_y rtop_drains
     place ref_array_casc [expr {$track + 0.645}] $casc_y
     via1 $track [expr {$casc_y + 7.3}]
     set drain [expr {$track + 1.29}]
-    via1 $drain [expr {$casc_y - 7.7}]
-    rect metal2 [expr {$drain - 0.13}] [expr {$bus - 0.13}] [expr {$drain + 0.13}] [expr {$casc_y - 7.7}]
+    set stub [expr {$casc_y - 7.7}]
+    via1 $drain $stub
+    if {$bus == [dict get $bus_y RTOP]} {
+        lappend rtop_drains $drain
+        rect metal2 [expr {$drain - 0.13}] [expr {$bus - 0.13}] [expr {$drain + 0.13}] $stub
+        via1 $drain $bus
+        return
+    }
+
+    # RO and DO cross RTOP on metal 3, above the VDD cover
+    via2 $drain $stub
+    rect metal3 [expr {$drain - 0.15}] $bus [expr {$drain + 0.15}] $stub
+    via2 $drain $bus
     via1 $drain $bus
 }
 
@@ -139,6 +151,7 @@ proc dummy_cascode {track} {
     tie_gates [list [expr {$track + 0.645}]] $casc_y
 }
 
+set rtop_drains {}
 set used {}
 set used_slots {}
 foreach {row units} $plan {
@@ -234,10 +247,20 @@ foreach {name x1 x2} [list RTOP -$edge $edge RO -$edge $edge DO -4.7 3.9] {
 
 # RO steps with the bus at every steering change, and RTOP is the reference OTA's sense node.
 # Side by side they coupled 9.3 fF, which kicked VGR at every bus step, so a VDD line runs
-# between them and meets the middle supply straps.
+# between them and meets the middle supply straps. The line alone still left 1.46 fF where
+# the RO and DO drains crossed RTOP on metal 2. They now cross on metal 3 over a VDD cover.
 rect metal1 -$edge [expr {$shield_y - 0.2}] $edge [expr {$shield_y + 0.2}]
 foreach x [list [expr {-0.5 * $pitch_x}] [expr {0.5 * $pitch_x}]] {
     via1 $x $shield_y
+}
+
+# The cover is cut around RTOP's own drains. Every piece gets a via to the line, because most
+# pieces meet no supply strap and would float.
+set left -$edge
+foreach right [concat [lsort -real $rtop_drains] [expr {$edge + 0.6}]] {
+    rect metal2 $left $cover_y(bottom) [expr {$right - 0.6}] $cover_y(top)
+    via1 [expr {($left + $right - 0.6) / 2}] $shield_y
+    set left [expr {$right + 0.6}]
 }
 set rtop [dict get $bus_y RTOP]
 port_label RTOP metal1 -$edge [expr {$rtop - 0.5}] [expr {1.0 - $edge}] [expr {$rtop + 0.5}]

@@ -115,7 +115,7 @@ cellname create si_cell_cap
 load si_cell_cap
 box values 0 0 0 0
 set cap_w 16
-set cap_l 33
+set cap_l 20
 set parameters [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
 dict set parameters w $cap_w
 dict set parameters l $cap_l

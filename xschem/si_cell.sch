@@ -281,10 +281,10 @@ C {devices/lab_pin.sym} 20 -390 0 1 {name=l114 lab=X}
 C {devices/lab_pin.sym} -20 -420 0 0 {name=l115 lab=BO}
 C {devices/lab_pin.sym} 20 -420 0 1 {name=l116 lab=VSS}
 T {Vdsat under 0.15 V at 80 uA} 90 -440 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -300 0 0 {name=CG model=cap_mim_m3_1 W=16 L=33 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -300 0 0 {name=CG model=cap_mim_m3_1 W=16 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -330 0 1 {name=l117 lab=G}
 C {devices/lab_pin.sym} 700 -270 0 1 {name=l118 lab=VSS}
-T {slows gm/C for injection and loop} 730 -310 0 0 0.25 0.25 {}
+T {small enough to settle at 0.5 I_ref, ss and 125 C} 730 -310 0 0 0.25 0.25 {}
 T {BOOSTER} 0 -200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -120 0 0 {name=MB L=0.5 W=10 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

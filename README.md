@@ -22,55 +22,51 @@ order of their reads every bit.
 
 ## Results
 
-Figures from the runs named below, 2026-12-22. The dbl, cmp_ofs and cmp_t figures come from
-commit 9f16cb1, whose cascode-line diode in bias was 4 um wide; every other figure comes from the
-netlists of commit 3a770d5 (diode 4.4 um, VBPC back at its first level), with the bench code of
-43e2035. ref_array is simulated from its extracted layout
-(capacitance only) in every bench that holds it. si_cell is drawn and signed off on its own, but
-the converter rows still simulate its schematic, because the drawn cell's doubling error is open
-(see below). No figure comes from the behavioural model, which is not built yet. Margin is the
-distance to the limit as a share of the limit.
+Figures from `.ci/run` in a clean clone of commit 19addba with an empty HOME, run on
+2026-12-22 from 16:01 UTC for 1022 s on 8 cores (SIGNOFF OPEN on adc8, SIGNOFF PASS on si_cell and
+ref_array). The doubling rows come from `signoff sim signoff/adc8.toml dbl` on the next commit,
+whose `dbl` steers the reference as the sequencer does. ref_array is simulated from its
+extracted layout (capacitance only) in every bench that holds it. si_cell is drawn and signed
+off on its own, but the converter rows still simulate its schematic, because the drawn cell's
+doubling error is open (see below). No figure comes from the behavioural model, which is not
+built yet. Margin is the distance to the limit as a share of the limit.
 
 | row | limit | worst figure | where | margin | source | status |
 |---|---|---|---|---|---|---|
 | function_tt (conv.bad_codes) | 0 codes | 0 | tt | | schematic cells, extracted ref_array | met |
 | function (conv.bad_codes) | 0 codes | 0 | every corner | | same | met |
-| staircase (conv.max_err_lsb) | 1 LSB | 0.0001 LSB | ff_hot (0 at tt and ss_cold) | 100 % | same | met |
-| doubling (dbl.gain_err_pct) | 0.15 % | 0.497 % | ss_cold, -40 C | | same | missed, pending |
-| comp_offset (cmp_ofs.offset_na) | +-50 nA, 3 sigma | -23.4 to +31.2 nA | tt (low), ff_hot (high) | 38 % | same | met |
+| staircase (conv.max_err_lsb) | 1 LSB | 0 LSB | every corner | 100 % | same | met |
+| doubling (dbl.gain_err_pct) | 0.15 % | 0.215 % | ss_cold, 125 C (0.145 % at -40 C) | | same | missed, pending |
+| comp_offset (cmp_ofs.offset_na) | +-50 nA, 3 sigma | -19.8 to +32.7 nA | tt (low), ff_hot (high) | 35 % | same, 30 samples a corner | met |
 | comp_time (cmp_t.t_decide_ns) | 150 ns | 127.1 ns | ss_cold, 125 C | 15 % | same | met |
-| offset (fe.offset_lsb, comparator threshold included) | +-2 LSB, 3 sigma | -1.46 to +1.57 LSB (mean 0.06, sigma 0.51) | tt, 30 samples | 21 % | same | met |
-| gain (fe.gain_err_pct) | +-1.5 %, 3 sigma | -0.96 to +0.77 % (mean -0.10, sigma 0.29) | tt, 30 samples | 36 % | same | met |
+| offset (fe.offset_lsb, comparator threshold included) | +-2 LSB, 3 sigma | -1.31 to +1.21 LSB (mean -0.05, sigma 0.42) | tt, 30 samples | 34 % | same | met |
+| gain (fe.gain_err_pct) | +-1.5 %, 3 sigma | -0.99 to +0.91 % (mean -0.04, sigma 0.32) | tt, 30 samples | 34 % | same | met |
 | pm_vi_in | 55 deg | 57.0 deg | ff_hot, 125 C, 0.72 V | 4 % | schematic | met |
-| pm_vi_ref | 55 deg | 67.7 deg (68.1 on the drawn array alone) | ss_cold, 125 C | 23 % | extracted ref_array | met |
-| pm_si | 45 deg | 52.7 deg (57.2 on the drawn cell alone) | ss_cold, -40 C | 17 % | schematic (drawn) | met |
+| pm_vi_ref | 55 deg | 67.6 deg (also on the drawn array alone) | ss_cold, 125 C | 23 % | extracted ref_array | met |
+| pm_si | 45 deg | 54.9 deg (54.6 on the drawn cell alone) | ss_cold, -40 C | 21 % | schematic (drawn) | met |
 | pm_comp | 45 deg | 89.0 deg | ss_cold, -40 C | 98 % | schematic | met |
-| startup (bias_up.t_us) | 10 us | 8.25 us | ss_cold, -40 C | 17 % | whole core, schematic | met |
+| startup (bias_up.t_us) | 10 us | 8.26 us | ss_cold, -40 C | 17 % | whole core, schematic | met |
 | supply_current (idd.avg_ua) | 450 uA | 356 uA | tt | 21 % | schematic cells, extracted ref_array | met |
-| own: startup_forced, startup_slow_ramp | 10 us | 7.68 us, 0 us | ss_cold, 125 C | 23 % | whole core | met |
-| own: doubling_stored_b0 | +-0.15 % | -0.117 % | ss_cold, 125 C | 22 % | schematic cells | met |
-| own: doubling_stored_b1 | +-0.15 % | -0.497 % | ss_cold, -40 C | | schematic cells | missed, pending |
+| own: startup_forced, startup_slow_ramp | 10 us | 7.79 us, 0 us | ss_cold, 125 C | 22 % | whole core | met |
+| own: doubling_stored_b0 | +-0.15 % | -0.119 % | ss_cold, 125 C | 21 % | schematic cells | met |
+| own: doubling_stored_b1 | +-0.15 % | -0.215 % | ss_cold, 125 C | | schematic cells | missed, pending |
 | model_agreement, dnl, inl, missing_codes | | not built | | | | pending |
 | seq_bench, seq_setup, seq_hold, seq_route | | not built | | | | pending |
 
-Runs: conv, `signoff sim signoff/adc8.toml conv --corner C` at each corner (22 to 23 minutes of
-CPU each); dbl, cmp_ofs (30 samples at each corner) and cmp_t, a whole `signoff run` of
-`signoff/adc8.toml` in a clean clone that was stopped after those benches, when conv's 30-minute
-limit had cut its runs (since raised to 60); fe at tt, 30 samples, four of them through
-`signoff sim signoff/adc8.toml fe` and the other 26 as the same deck with seeds 5 to 30 run by
-ngspice directly, after fe's threshold code was fixed; the stability, start-up, droop and idd
-rows, `signoff sim signoff/adc8.toml BENCH`;
-the drawn blocks, `signoff run signoff/si_cell.toml` and `signoff run signoff/ref_array.toml`,
-both SIGNOFF PASS. The whole `make check` was not run to its end on the final commit. One sample
-of cmp_ofs at ss_cold gave no figure in that run (two decisions 0.4 nA apart disagreed); the
-search now accepts such a crossing, so the ss_cold figure above is from 29 samples.
+pm_vi_in has the least margin of the rows that are met (4 %), at ff_hot, 125 C and the top of
+the input range, where the input current and so the loop's crossover are highest. comp_time is
+set by the strobe at the middle of the compare phase (125 ns), so its margin follows the clock
+and not the comparator.
 
-The doubling row is missed by the stored residue with b = 1, whose error grows with the residue,
-so the current that H samples against depends on the bus voltage. The doubled residue itself is
-within 0.034 %. Headroom of the PMOS units and cascodes at ss_cold is thin (design review
-R3-10), but the mechanism is not traced yet and the repair is not chosen. On the drawn si_cell the doubling reads up to 2.1 % even
-after its gate-to-IO coupling was cut from 5.0 to 1.0 fF, so the converter rows stay on the
-schematic cell until that is traced.
+The doubling row is missed only by the stored residue with b = 1 at ss_cold and 125 C. Inside
+the range its slope error is about -0.1 % a step, because the reference gate line VGR is still
+moving at the sample instants; the first and last steps read up to -0.22 %, because the sampling
+cell settles slowly at its lowest current. The doubled residue itself is within 0.031 % at
+every corner. A repair is proposed and was reviewed on paper, but is not built (design review
+R3-13 to R3-17). On the drawn si_cell the stored residue reads up to -0.56 % even after its
+couplings to IO were cut, while conv converts every step correctly with the drawn cell at all
+three corners, so the converter rows stay on the schematic cell until the schematic meets the
+row with margin.
 
 The whole converter wakes up in 10 us: the conversion that starts 9.9 us after the supply is
 final converts correctly at tt, ss_cold and ff_hot (`benches/wake.sp`, run outside CI). Input
@@ -93,8 +89,8 @@ make crossings  # each block's shortest bench at the two crossing corners, outsi
 
 | command | wall time on 8 cores | what it runs |
 |---|---|---|
-| `make convert` | about 11 minutes, silent until the codes | eight conversions at tt on one ngspice thread |
-| `make check` | about 85 to 90 minutes (estimate: a whole run stopped after 81 minutes with fe, idd and the short benches left) | every configuration in `signoff/`, with faults |
+| `make convert` | about 6 minutes (354 s of CPU at tt on commit 84fac87), silent until the codes | eight conversions at tt on one ngspice thread |
+| `make check` | about 17 minutes (`.ci/run` on commit 19addba took 1022 s) | every configuration in `signoff/`, with faults |
 | `make crossings` | about 9 minutes | 14 short runs, four at a time |
 
 `.ci/run` installs what is missing and runs `make check`.

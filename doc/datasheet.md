@@ -115,40 +115,42 @@ make each control's complement need ground.
 
 ## Performance
 
-Figures from the runs listed in the README's results, 2026-12-22. Every converter figure comes
-from the transistors with the reference array extracted from its layout (capacitance only) and
-the other blocks as schematics with estimated wire loads; no figure comes from the behavioural
-model yet. The drawn memory cell is signed off on its own (DRC, LVS, pm_si) but not yet used in
-the converter rows, because its doubling error is open.
+Figures from `.ci/run` on commit 19addba (2026-12-22, 16:01 UTC), except the doubling figures,
+which come from `signoff sim signoff/adc8.toml dbl` on the commit after it, where `dbl` steers
+the reference as the sequencer does. Every converter figure comes from the transistors with the
+reference array extracted from its layout (capacitance only) and the other blocks as schematics
+with estimated wire loads; no figure comes from the behavioural model yet. The drawn memory cell
+is signed off on its own (DRC, LVS, pm_si) but not yet used in the converter rows, because its
+doubling error is open.
 
 | figure | limit | typical (tt) | worst over corners | source |
 |---|---|---|---|---|
-| staircase error, offset and gain removed | 1 LSB | 0 LSB | 0.0001 LSB (ff_hot) | schematic, extracted ref_array |
-| doubled residue, local gain error | 0.15 % | 0.029 % | 0.034 % (ff_hot, -40 C) | same |
-| stored residue, local gain error, b = 0 / b = 1 | 0.15 % | -0.066 / -0.418 % | -0.117 % / -0.497 % (ss_cold) | same; b = 1 missed |
-| comparator offset, 3 sigma | 50 nA | -23.4 to +30.3 nA | +31.2 nA (ff_hot) | same, 30 samples a corner |
-| comparator decision time, 50 nA | 150 ns | 126.8 ns | 127.1 ns (ss_cold, 125 C) | same |
-| input offset with the comparator's threshold, mean +- 3 sigma | 2 LSB | -1.46 to +1.57 LSB | tt only | same, 30 samples |
-| gain error, mean +- 3 sigma | 1.5 % | -0.96 to +0.77 % | tt only | same, 30 samples |
+| staircase error, offset and gain removed | 1 LSB | 0 LSB | 0 LSB at every corner | schematic, extracted ref_array |
+| doubled residue, local gain error | 0.15 % | -0.014 / -0.018 % (-40 / 125 C) | -0.031 % (ss_cold, -40 C) | same |
+| stored residue, local gain error, b = 0 | 0.15 % | -0.015 / -0.046 % | -0.119 % (ss_cold, 125 C) | same |
+| stored residue, local gain error, b = 1 | 0.15 % | -0.088 / -0.144 % | -0.215 % (ss_cold, 125 C), missed | same |
+| comparator offset, mean +- 3 sigma | 50 nA | -19.8 to +30.6 nA | +32.7 nA (ff_hot) | same, 30 samples a corner |
+| comparator decision time, 50 nA | 150 ns | 126.6 / 126.8 ns | 127.1 ns (ss_cold, 125 C) | same |
+| input offset with the comparator's threshold, mean +- 3 sigma | 2 LSB | -1.31 to +1.21 LSB | tt only | same, 30 samples |
+| gain error, mean +- 3 sigma | 1.5 % | -0.99 to +0.91 % | tt only | same, 30 samples |
 | supply current, mid-scale, 100 kS/s | 450 uA | 356 uA | tt only | same |
-| bias start-up, whole core | 10 us | 7.1 us | 8.25 us (ss_cold, -40 C) | schematic |
+| bias start-up, whole core | 10 us | 6.5 / 7.3 us | 8.26 us (ss_cold, -40 C) | schematic |
 | wake-up, first correct conversion | | 9.9 us | 9.9 us at every corner | schematic (`wake`, outside CI) |
-| input loop phase margin | 55 deg | 58.9 deg | 57.0 deg (ff_hot, 125 C, 0.72 V) | schematic |
-| reference loop phase margin | 55 deg | 68.0 deg | 67.7 deg (ss_cold, 125 C) | extracted ref_array |
-| memory cell sampling loop phase margin | 45 deg | 75 deg | 52.7 deg schematic, 57.2 deg drawn (ss_cold, -40 C) | both |
-| comparator input loop phase margin | 45 deg | 95 deg | 89.0 deg (ss_cold, -40 C) | schematic |
-| droop over 750 ns (copy) and 500 ns (holder) | | -10.6 / -1.5 nA | -18.3 / -17.3 nA (ss_cold) | schematic |
+| input loop phase margin | 55 deg | 58.9 deg (125 C, 0.72 V) | 57.0 deg (ff_hot, 125 C, 0.72 V) | schematic |
+| reference loop phase margin | 55 deg | 67.9 deg (125 C) | 67.6 deg (ss_cold, 125 C) | extracted ref_array |
+| memory cell sampling loop phase margin | 45 deg | 76.0 deg (-40 C) | 54.9 deg schematic, 54.6 deg drawn (ss_cold, -40 C) | both |
+| comparator input loop phase margin | 45 deg | 95.3 deg (-40 C) | 89.0 deg (ss_cold, -40 C) | schematic |
+| droop over 750 ns (copy) and 500 ns (holder), worst input | | -3.9 / -1.6 nA | -3.9 / -1.6 nA (tt; ff_hot +3.0 / +1.6 nA) | schematic, extracted ref_array |
 
-The doubling figures come from the run with the cascode line's diode at W = 4 um; the final
-diode (W = 4.4 um) puts VBPC back at its first level, where the stored residue with b = 1 read
--0.34 % at ss_cold, -40 C on an earlier run.
+The droop deck has no row, so `signoff run` does not run it. Its figures come from
+`signoff sim signoff/adc8.toml droop` on commit 19addba.
 
 ## Testbenches
 
 | bench | drives | measures | fixtures left, and why |
 |---|---|---|---|
 | conv, idd, wake | whole adc8 with its sequencer from VIN, VREF and CLK through real source impedances | codes, supply current, wake-up time | none |
-| dbl, droop | whole core, phase by phase; the residue comes from the real front end and is read back from H | doubled and stored residues, droop | a kit transmission gate into a source at the comparator's trip point reads the bus current, because the comparator in reset takes only about 15 uA against up to 2 I_ref |
+| dbl, droop | whole core, phase by phase; the residue comes from the real front end and is read back from H, and the reference is steered as the sequencer steers it | doubled and stored residues, droop | a kit transmission gate into a source at the comparator's trip point reads the bus current, because the comparator in reset takes only about 15 uA against up to 2 I_ref |
 | fe | whole core from VIN, then ten compare cycles | first residue against I_ref, comparator threshold, offset and gain | the same meter; a residue fixture (B-source) sets I_ref/2 and the test currents in the compare cycles, because the threshold is defined against a known input current |
 | cmp_ofs, cmp_t | bias, reference loop, park, A, B and the comparator | threshold and decision time after real P2 to P3 transitions | a residue fixture scaled from a replica res_high_po sets the previous residue and the test current, as the rows define them against known currents |
 | si_pm | bias, reference loop, park and three cells | sampling loop gain | the loop is broken at the gate by a kit transmission gate, and a fixture sets the residue |

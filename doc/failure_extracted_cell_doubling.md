@@ -182,3 +182,20 @@ Three changes did too little and were not kept, each judged on a scratch extract
 - a VSS metal3 strip between the PMOS G line and MSP2's IO stub (no change),
 - the NMOS switch gates taken out on their bottom strips, so that the IO stubs no longer
   cross them (IO to SMP_DELAYED down by 0.06 fF).
+
+## After the smaller hold capacitor
+
+The hold capacitor is now 16 x 20 um (see the note on the stored residue), which raises the
+weight of every coupling onto G by about 1.36. With the drawn cell in a copy of the converter's
+configuration, `signoff sim CONFIG dbl` with the reference steered as the sequencer does gives
+(doubled / stored b = 0 / stored b = 1, %):
+
+| corner | -40 C | 125 C |
+|---|---|---|
+| tt | -0.056 / -0.146 / -0.176 | -0.066 / -0.194 / -0.249 |
+| ss_cold | -0.123 / -0.295 / -0.356 | -0.089 / -0.256 / -0.324 |
+| ff_hot | -0.033 / -0.101 / -0.119 | -0.061 / -0.177 / -0.232 |
+
+The schematic cell reads -0.102 % at worst in the same deck, so the drawn cell still costs up to
+0.26 % and the converter stays on the schematic cell. `signoff run signoff/si_cell.toml` ends
+SIGNOFF PASS with pm_si at 54.9 deg worst.

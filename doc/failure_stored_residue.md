@@ -213,3 +213,109 @@ and propose the following, in order of effect:
 
 Still open are tt for these sets, the b = 0 case for all but the last set at ss_cold and 125 C,
 and a jitter of about 1.5 nA between adjacent residues at ss_cold and -40 C, which is not traced.
+
+## The bench steered the reference unlike the converter
+
+The review of the proposed repair (design review R3-14) found that `dbl` turned the reference
+on only in P4, while the sequencer puts it on the bus with the compare phase and keeps it there
+into P4 when b = 1, or parks it at P4 when b = 0. The bench therefore stepped the reference's
+output rail from VPARK to H's level at the start of P4, a step the converter never makes with
+b = 1. `dbl` now steers the reference as the sequencer does, and its compare phase reads
+I_ref - 2r at the comparator's trip point, from which the doubled residue is taken with the
+I_ref read in the last phase.
+
+Figures of `signoff sim signoff/adc8.toml dbl` (all corners, reltol 1e-5 in the deck), with the
+old and the new steering on the same netlists (doubled / stored b = 0 / stored b = 1, %).
+
+| corner | temperature | reference on in P4 only | reference on from P3 |
+|---|---|---|---|
+| tt | -40 C | -0.008 / -0.032 / -0.105 | -0.014 / -0.015 / -0.088 |
+| tt | 125 C | -0.010 / -0.063 / -0.166 | -0.018 / -0.046 / -0.144 |
+| ss_cold | -40 C | -0.016 / -0.071 / -0.168 | -0.031 / -0.059 / -0.145 |
+| ss_cold | 125 C | -0.017 / -0.132 / -0.243 | -0.026 / -0.119 / -0.215 |
+| ff_hot | -40 C | +0.010 / -0.017 / -0.079 | -0.003 / +0.008 / -0.060 |
+| ff_hot | 125 C | -0.007 / -0.047 / -0.150 | -0.014 / -0.027 / -0.126 |
+
+Only ss_cold at 125 C still misses. There the stored residue with b = 1 has an interior slope
+of -0.09 to -0.11 % a step and -0.17 and -0.22 % on the first and last steps, which is the
+settling of the sampling cell at its lowest current described above.
+
+## RTOP crossings in the drawn ref_array
+
+With the VDD line between the rails, the 1.46 fF left from RTOP to RO sat almost wholly where the
+eight I_ref cascodes' drain stubs crossed the RTOP rail on metal 2 on their way down to RO, about
+0.18 fF at each crossing. The pedestal's stub made the 0.20 fF to DO in the same way. A scratch
+drawing without these stubs extracted 0.004 fF from RTOP to RO.
+
+The RO and DO stubs now cross RTOP on metal 3. A VDD cover on metal 2, 2.95 um high so that the
+wide-metal spacing does not apply, lies over RTOP along the whole array and is cut only around
+RTOP's own eight stubs. Each piece of the cover has a via down to the VDD line, because most
+pieces meet no supply strap. Covers of 2 and 8 um around each crossing left 0.44 and 0.06 fF, so
+the cover runs the full length. The devices, the common-centroid order, the dummies and the area
+(151.6 x 137.7 um, 20875 um^2) are unchanged.
+
+Couplings from RTOP in `signoff extract signoff/ref_array.toml ref_array`:
+
+| to | before (fF) | after (fF) |
+|---|---|---|
+| RO | 1.462 | 0.026 |
+| DO | 0.203 | 0.006 |
+| REF_ON | 0.048 | 0.005 |
+| PED_ON, REF_OFF, PED_OFF | none | none |
+| VCAS | 7.31 | 7.31 |
+| VDD | 36.6 | 63.8 |
+
+The coupling to VCAS is the cascodes' own gate to drain and did not change. The cover adds 27 fF
+from RTOP to VDD, and `signoff run signoff/ref_array.toml` ends SIGNOFF PASS with pm_vi_ref at
+67.4 deg worst (ss_cold, 125 C), against 67.6 deg before.
+
+`signoff sim signoff/adc8.toml dbl --corner ss_cold --at temp=125` with the deck that steers the
+reference from P3 gives the figures below. The committed array was run from a copy of the tree
+that differed only in its ref_array layout.
+
+| figure | committed array | cover and metal 3 crossings |
+|---|---|---|
+| gain_err_doubled_pct | -0.026 | -0.025 |
+| gain_err_stored_b0_pct | -0.119 | -0.134 |
+| gain_err_stored_b1_pct | -0.215 | -0.189 |
+
+With b = 1 the stored error at r = 0 and r = I_ref moves from +24.5 and -26.8 nA to +21.6 and
+-18.1 nA. With b = 0 it runs from +7.4 to -5.9 nA over the range, against +4.5 to -5.5 nA, and the
+last step reads -7.1 against -6.3 nA. The b = 0 change is not traced. The b = 1 row still misses
+at ss_cold and 125 C.
+
+## Repair: a smaller hold capacitor
+
+The last term, the sampling cell's settling at its lowest current, scales with the gate
+capacitance over the memory device's gm. Scratch runs at ss_cold with the deck that steers the
+reference from P3 and the committed array (`signoff sim` on configuration copies whose si_cell
+netlist differs in the lines named) gave the stored residue with b = 1 below.
+
+| si_cell | 125 C | -40 C |
+|---|---|---|
+| as committed (12 J units, CG 16 x 33 um) | -0.215 % | -0.145 % |
+| CG 16 x 25 um | -0.156 % | -0.128 % |
+| 13 J units | -0.158 % | -0.157 % |
+| 13 J units and CG 16 x 25 um | -0.136 % | -0.131 % |
+| CG 16 x 20 um | -0.136 % | -0.126 % |
+
+With CG 16 x 20 um the first and last steps read -0.10 and -0.14 % against -0.09 to -0.11 % inside
+the range, so the settling term is gone and what is left is the slope from VGR. The smaller
+capacitor needs no other change, while 13 J units would add about 10 uA and break the cell's
+4 x 3 drawing, so si_cell's hold capacitor is now 16 x 20 um (MIM 0.64 pF beside about 0.54 pF
+of memory gate). The cost is about 1.36 times the charge injection and droop and 1.16 times the
+kT/C noise of the held current. On the same netlists pm_si reads 54.1 deg at worst (54.9 before)
+and the droop deck reads -5.8 nA for the copy over 750 ns at tt (-3.9 before).
+
+Together with the RTOP crossings above, `signoff sim signoff/adc8.toml dbl` gives (doubled /
+stored b = 0 / stored b = 1, %):
+
+| corner | -40 C | 125 C |
+|---|---|---|
+| tt | -0.009 / -0.017 / -0.043 | -0.018 / -0.035 / -0.081 |
+| ss_cold | -0.026 / -0.057 / -0.095 | -0.025 / -0.053 / -0.102 |
+| ff_hot | +0.011 / +0.011 / -0.023 | -0.016 / -0.034 / -0.084 |
+
+The doubling row and both stored-residue rows are met at every corner, with 32 % margin at
+worst. The repair proposed earlier (a lower cascode line, a park block of its own for the
+reference, 13 J units) is not needed for the row and was not built.
