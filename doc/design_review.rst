@@ -269,5 +269,5 @@ R3-14 and the RTOP crossings of the drawn reference array, so that change was no
        and the supply current stay. ``dbl`` at ss and 125 C was run with 16 x 25, 16 x 20 and 13
        units. The smaller capacitor costs about 1.36 times the injection and droop and 1.16
        times the kT/C noise of a held current; pm_si reads 54.1 deg and the copy's droop
-       -5.8 nA over 750 ns at tt. The noise estimate belongs to the model's work.
+       +4.3 nA over 750 ns at worst (ff_hot). The noise estimate belongs to the model's work.
      - ``dbl``, ``si_pm``, ``droop``

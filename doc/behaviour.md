@@ -87,6 +87,31 @@ The abort's DOUT reads 0 from the abort until the next DONE, because reset clear
 register. The first conversion after RST_N rises starts 0.71 clock periods later, at the next
 rising edge, and the first one after EN rises 0.77 periods later.
 
+## Rerun on commit c6982fa
+
+The hold capacitor of si_cell and the drawing of ref_array changed after the runs above, so the
+three benches and `wake` were run again on commit c6982fa, as the converter's configuration
+simulates it (si_cell as its schematic, ref_array extracted), each added to a copy of that
+configuration as below. Every case is met.
+
+| case | expected | code | status |
+|---|---|---|---|
+| 0.02 V, then 0.78 V | 0, 255 | 0, 255 | met |
+| 150.5 after 0.02 V, and after an in-range conversion | 150 both | 150, 150 | met |
+| 25.5 after 0.78 V, and after an in-range conversion | 25 both | 25, 25 | met |
+| 100.5 before and after an abort of 230.5 at bit 4 P3 | 100 both, no DONE for the aborted one | 100, 100, no DONE | met |
+| switches while RST_N is low | 0 controls off their open level | 0 | met |
+| 100.5 as EN falls, then 100.5 and 200.5 after EN rises | 100, 100, 200 | 100, 100, 200 | met |
+| parked while EN is low | no START, 0 controls closed | none, 0 | met |
+| wake-up at tt, ss_cold and ff_hot | first correct conversion | 9.88 us after the supply is final at each corner | met |
+
+| run | command | CPU time |
+|---|---|---|
+| overrange | `signoff sim build/work_behaviour2/behaviour.toml overrange --corner tt` | 313 s |
+| abort | `signoff sim build/work_behaviour2/behaviour.toml abort --corner tt` | 142 s |
+| enable | `signoff sim build/work_behaviour2/behaviour.toml enable --corner tt` | 165 s |
+| wake | `signoff sim build/work_behaviour2/behaviour.toml wake --corner C`, C = tt, ss_cold, ff_hot | 213 to 221 s each |
+
 ## Runs
 
 Each bench was added to a copy of the converter's configuration, which includes its locked limits

@@ -27,6 +27,30 @@ conv took 877 s at ff_hot and 945 s at ss_cold, inside the 15 minute budget for 
 first conv run at tt used trapezoidal integration. Every later run uses gear, which the held
 currents need (see the note on trapezoidal ringing).
 
+## CI run, commit c6982fa
+
+`.ci/run` in a clean clone of commit c6982fa with an empty HOME and CI=true, started 2026-12-22
+16:57 UTC on the quiet 8-core machine, passed in 909 s of wall time. Its adc8 spec group took
+871 s with one simulation a core; si_cell and ref_array took about 20 s each. The table gives the
+wall time of each bench's runs in that group, from the creation of each run's deck to the last
+write of its log. Every run in it uses ref_array extracted and si_cell as its schematic.
+
+| bench | runs | sum over runs | longest run |
+|---|---|---|---|
+| conv | 3 | 1089 s | 365 s |
+| dbl | 6 | 1114 s | 196 s |
+| fe | 30 | 1298 s | 48 s |
+| cmp_ofs | 90 | 2219 s | 37 s |
+| cmp_t | 6 | 256 s | 52 s |
+| bias_up | 6 | 131 s | 22 s |
+| idd | 1 | 100 s | 100 s |
+| si_pm, vi_ref_pm, vi_in_pm, cmp_pm | 30 | 64 s | 7 s |
+
+dbl now runs at reltol 1e-5 with its step held to 1 ns (see the note on its tolerance), which
+costs less than the 0.5 ns step did. With the drawn si_cell (before its hold capacitor changed)
+in place of the schematic, conv ran for 598 to 657 s a corner on a loaded machine (wall time
+of the run, 2026-12-22, scratch configuration), against 365 s at most above.
+
 ## Whole sign-off run, commit 84fac87
 
 `signoff run signoff/adc8.toml -j 4` in a clean clone of commit 84fac87 (ref_array extracted,

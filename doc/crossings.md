@@ -67,6 +67,21 @@ the drawn blocks and signoff's own start.
 cmp_t is by far the longest of these benches. It stays the comparator's second bench because
 comp_time holds at every corner and cmp_ofs, the only shorter alternative, is a 30-sample row.
 
+## Rerun after the hold capacitor and the RTOP crossings
+
+si_cell's hold capacitor (16 x 20 um) and ref_array's drawing changed in commit c6982fa, so
+`crossings/run.sh si_pm vi_ref_pm` and `crossings/run.sh droop` were run again on that commit
+(2026-12-22, 17:13 UTC). The other benches' blocks did not change.
+
+| block | bench | corner | figure | limit (row) | status | CPU time |
+|---|---|---|---|---|---|---|
+| si_cell | si_pm | ss_cold_res_low | 56.3 deg | at least 45 deg (pm_si) | met | 10.4 s |
+| si_cell | si_pm | ff_hot_low_vdd | 80.4 deg | at least 45 deg (pm_si) | met | 6.9 s |
+| vi_ref | vi_ref_pm | ss_cold_res_low | 67.9 deg | at least 55 deg (pm_vi_ref) | met | 10.3 s |
+| vi_ref | vi_ref_pm | ff_hot_low_vdd | 68.7 deg | at least 55 deg (pm_vi_ref) | met | 6.5 s |
+| park | droop | ss_cold_res_low | copy -2.64 nA, holder 2.16 nA | no row | | 21.9 s |
+| park | droop | ff_hot_low_vdd | copy 4.60 nA, holder 3.08 nA | no row | | 18.2 s |
+
 ## Bias start-up
 
 On the run above (commit f16d427) the bias missed its start-up rows at ss_cold_res_low. From the 5 us ramp every watched waveform

@@ -59,7 +59,7 @@ set-reset latch behind it holds the decision.
 | reference VREF | 0.64 V, through up to 1 kOhm |
 | clock CLK | 4 MHz, 2 ns edges |
 | I_ref over corners | 21 to 31 uA |
-| wake-up time | 10 us from the supply reaching its final value to the start of the first correct conversion (`wake` at tt, ss_cold and ff_hot, 2026-12-22, run outside CI) |
+| wake-up time | 10 us from the supply reaching its final value to the start of the first correct conversion (`wake` at tt, ss_cold and ff_hot on commit c6982fa, run outside CI) |
 
 ## Ports
 
@@ -105,7 +105,7 @@ opposite edges.
 | vi_in_mirror | VDD VSS G VCAS RTOP BUS VPARK IN_ON | pass and cascoded 1:1 copy, 1024 um2 each, steering |
 | ref_array | VDD VSS G VCAS RTOP BUS VPARK REF_ON PED_ON | 8 pass, 8 I_ref and 1 pedestal units with cascodes and dummies |
 | res_pair | VSS RIN RREF | R_in and R_ref interleaved with dummies |
-| si_cell | VDD VSS BUS VPARK ON SMP VGR VCR VBN | memory device, regulated cascode, J = 12 reference units, gate switch of repeated units with dummies, NMOS half opening first |
+| si_cell | VDD VSS BUS VPARK ON SMP VGR VCR VBN | memory device with a 16 x 20 um MIM hold capacitor, regulated cascode, J = 12 reference units, gate switch of repeated units with dummies, NMOS half opening first |
 | park | VDD VSS VPARK VBN | holds VPARK near the bus voltage |
 | comp | VDD VSS IN ON RST STROBE OUT VBN | NMOS common-source input stage with resistive feedback and complementary follower clamps, preamplifier, StrongARM latch, set-reset latch |
 | bias | VDD VSS VBP VBPC VBN VBNC | constant-gm reference with start-up, and a flipped-follower driver for the cascode line VBPC |
@@ -115,35 +115,33 @@ make each control's complement need ground.
 
 ## Performance
 
-Figures from `.ci/run` on commit 19addba (2026-12-22, 16:01 UTC), except the doubling figures,
-which come from `signoff sim signoff/adc8.toml dbl` on the commit after it, where `dbl` steers
-the reference as the sequencer does. Every converter figure comes from the transistors with the
-reference array extracted from its layout (capacitance only) and the other blocks as schematics
-with estimated wire loads; no figure comes from the behavioural model yet. The drawn memory cell
-is signed off on its own (DRC, LVS, pm_si) but not yet used in the converter rows, because its
-doubling error is open.
+Figures from `.ci/run` on commit c6982fa (2026-12-22, 16:57 UTC). Every converter figure comes
+from the transistors with the reference array extracted from its layout (capacitance only) and
+the other blocks as schematics with estimated wire loads; no figure comes from the behavioural
+model yet. The drawn memory cell is signed off on its own (DRC, LVS, pm_si) but not yet used in
+the converter rows, because its stored residue is still off by up to 0.36 %.
 
 | figure | limit | typical (tt) | worst over corners | source |
 |---|---|---|---|---|
-| staircase error, offset and gain removed | 1 LSB | 0 LSB | 0 LSB at every corner | schematic, extracted ref_array |
-| doubled residue, local gain error | 0.15 % | -0.014 / -0.018 % (-40 / 125 C) | -0.031 % (ss_cold, -40 C) | same |
-| stored residue, local gain error, b = 0 | 0.15 % | -0.015 / -0.046 % | -0.119 % (ss_cold, 125 C) | same |
-| stored residue, local gain error, b = 1 | 0.15 % | -0.088 / -0.144 % | -0.215 % (ss_cold, 125 C), missed | same |
-| comparator offset, mean +- 3 sigma | 50 nA | -19.8 to +30.6 nA | +32.7 nA (ff_hot) | same, 30 samples a corner |
+| staircase error, offset and gain removed | 1 LSB | 0.0001 LSB | 0.0001 LSB (tt) | schematic, extracted ref_array |
+| doubled residue, local gain error | 0.15 % | -0.009 / -0.018 % (-40 / 125 C) | -0.026 % (ss_cold, -40 C) | same |
+| stored residue, local gain error, b = 0 | 0.15 % | -0.017 / -0.035 % | -0.057 % (ss_cold, -40 C) | same |
+| stored residue, local gain error, b = 1 | 0.15 % | -0.043 / -0.081 % | -0.102 % (ss_cold, 125 C) | same |
+| comparator offset, mean +- 3 sigma | 50 nA | -18.0 to +30.0 nA | +38.5 nA (ff_hot) | same, 30 samples a corner |
 | comparator decision time, 50 nA | 150 ns | 126.6 / 126.8 ns | 127.1 ns (ss_cold, 125 C) | same |
-| input offset with the comparator's threshold, mean +- 3 sigma | 2 LSB | -1.31 to +1.21 LSB | tt only | same, 30 samples |
-| gain error, mean +- 3 sigma | 1.5 % | -0.99 to +0.91 % | tt only | same, 30 samples |
+| input offset with the comparator's threshold, mean +- 3 sigma | 2 LSB | -1.42 to +1.31 LSB | tt only | same, 30 samples |
+| gain error, mean +- 3 sigma | 1.5 % | -1.00 to +0.90 % | tt only | same, 30 samples |
 | supply current, mid-scale, 100 kS/s | 450 uA | 356 uA | tt only | same |
 | bias start-up, whole core | 10 us | 6.5 / 7.3 us | 8.26 us (ss_cold, -40 C) | schematic |
-| wake-up, first correct conversion | | 9.9 us | 9.9 us at every corner | schematic (`wake`, outside CI) |
+| wake-up, first correct conversion | | 9.88 us | 9.88 us at every corner | schematic cells, extracted ref_array (`wake` on commit c6982fa, outside CI) |
 | input loop phase margin | 55 deg | 58.9 deg (125 C, 0.72 V) | 57.0 deg (ff_hot, 125 C, 0.72 V) | schematic |
-| reference loop phase margin | 55 deg | 67.9 deg (125 C) | 67.6 deg (ss_cold, 125 C) | extracted ref_array |
-| memory cell sampling loop phase margin | 45 deg | 76.0 deg (-40 C) | 54.9 deg schematic, 54.6 deg drawn (ss_cold, -40 C) | both |
+| reference loop phase margin | 55 deg | 67.7 deg (125 C) | 67.4 deg (ss_cold, 125 C) | extracted ref_array |
+| memory cell sampling loop phase margin | 45 deg | 74.6 deg (-40 C) | 54.1 deg schematic, 54.9 deg drawn (ss_cold, -40 C) | both |
 | comparator input loop phase margin | 45 deg | 95.3 deg (-40 C) | 89.0 deg (ss_cold, -40 C) | schematic |
-| droop over 750 ns (copy) and 500 ns (holder), worst input | | -3.9 / -1.6 nA | -3.9 / -1.6 nA (tt; ff_hot +3.0 / +1.6 nA) | schematic, extracted ref_array |
+| droop over 750 ns (copy) and 500 ns (holder), worst input | | -4.0 / -1.6 nA | +4.3 / +2.4 nA (ff_hot) | schematic, extracted ref_array |
 
 The droop deck has no row, so `signoff run` does not run it. Its figures come from
-`signoff sim signoff/adc8.toml droop` on commit 19addba.
+`signoff sim` of the droop deck on the netlists of commit c6982fa (hold capacitor 16 x 20 um).
 
 ## Testbenches
 

@@ -304,8 +304,10 @@ the range, so the settling term is gone and what is left is the slope from VGR. 
 capacitor needs no other change, while 13 J units would add about 10 uA and break the cell's
 4 x 3 drawing, so si_cell's hold capacitor is now 16 x 20 um (MIM 0.64 pF beside about 0.54 pF
 of memory gate). The cost is about 1.36 times the charge injection and droop and 1.16 times the
-kT/C noise of the held current. On the same netlists pm_si reads 54.1 deg at worst (54.9 before)
-and the droop deck reads -5.8 nA for the copy over 750 ns at tt (-3.9 before).
+kT/C noise of the held current. On the same netlists pm_si reads 54.1 deg at worst (54.9 before).
+The droop deck read -5.8 nA for the copy over 750 ns at tt on those scratch netlists (-3.9 nA
+before), and -4.0 nA at tt and +4.3 nA at ff_hot on commit c6982fa, with the reference array's
+new drawing as well.
 
 Together with the RTOP crossings above, `signoff sim signoff/adc8.toml dbl` gives (doubled /
 stored b = 0 / stored b = 1, %):
