@@ -5,6 +5,10 @@ In `dbl` the residue that H stores with b = 1 came out 0.51 % off in local slope
 residue stored with b = 0 within 0.12 %. Two separate effects add up to this. Both act at the
 sample instant of P4 (phase 6 of the bench), where H samples A + B + I_ref.
 
+The note follows the repairs in the order they were made. The row is met since the last one
+(a smaller hold capacitor, at the end), with -0.102 % at worst. The repair proposed under
+"Stored residue at ss_cold after the shield" was not built.
+
 ## Reference gate line kicked through the drawn ref_array
 
 The drawn ref_array runs its RO and RTOP output rails side by side in metal 1, and extraction
@@ -193,7 +197,7 @@ The last set gives -0.073 % for b = 0 at 125 C (-0.134 % in the base). At ff_hot
 --at temp=125` and `--at temp=-40`), so the row misses there too, by a hair. The last set reads
 -0.089 and -0.069 % at ff_hot in the scratch deck.
 
-### Repair
+### Proposed repair, not built
 
 No change within bias, vi_ref and adc8_core holds the row. Even an ideal 1 nF on VGR leaves
 -0.170 % at 125 C, because the settling at 0.5 I_ref is in si_cell. We therefore changed no file
