@@ -16,7 +16,7 @@ DRAWN := si_cell ref_array
 
 all: netlist rtl layout
 
-netlist: $(SIM_NETLISTS) $(LVS_NETLISTS)
+netlist: $(SIM_NETLISTS) $(LVS_NETLISTS) build/sim/bias_open.spice
 
 # xschem leaves the top subcircuit commented in a simulation netlist, so the
 # wrapper lines are restored after netlisting.
@@ -26,6 +26,13 @@ build/sim/%.spice: xschem/%.sch xschem/%.sym
 	  -o $(CURDIR)/build/sim/$* $(CURDIR)/$< >/dev/null
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' build/sim/$*/$*.spice > $@
 	grep -q '^\.subckt $* ' $@
+
+# bias with its four shunt drains on a port of their own, SINK, for the driver's loop-gain bench
+build/sim/bias_open.spice: build/sim/bias.spice
+	sed -e 's/^\.subckt bias VDD VSS VBP VBPC VBN VBNC$$/.subckt bias_open VDD VSS VBP VBPC VBN VBNC SINK/' \
+	  -e 's/^\(XMN10[A-D]\) VBPC /\1 SINK /' -e 's/^\.ends$$/.ends bias_open/' $< > $@
+	test $$(grep -c '^XMN10[A-D] SINK ' $@) -eq 4
+	grep -q '^\.subckt bias_open ' $@
 
 build/lvs/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/lvs/$* $(HOME)/.xschem

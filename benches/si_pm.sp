@@ -102,6 +102,14 @@ foreach level 1 -1
     break
   end
   let margin = 180 + phase_at
+
+  * cph unwraps from 1 kHz, where the inductors can leave the phase a turn off
+  while margin > 180
+    let margin = margin - 360
+  end
+  while margin <= -180
+    let margin = margin + 360
+  end
   let crossing_mhz = crossing/1e6
   echo "level $level: crossing $&crossing_mhz MHz, margin $&margin deg"
   if margin < pm_worst

@@ -8,19 +8,20 @@ slots=${JOBS:-4}  # simulations at once
 corners="ss_cold_res_low ff_hot_low_vdd"
 
 # BENCHES AND THEIR FIGURES
-benches="vi_in_pm vi_ref_pm si_pm cmp_pm cmp_t bias_up droop"
+benches="vi_in_pm vi_ref_pm si_pm cmp_pm bias_pm cmp_t bias_up droop"
 declare -A figures=(
   [vi_in_pm]="pm_deg"
   [vi_ref_pm]="pm_deg"
   [si_pm]="pm_deg"
   [cmp_pm]="pm_deg"
+  [bias_pm]="pm_deg"
   [cmp_t]="t_decide_ns"
   [bias_up]="t_ramp5us_us t_forced_us t_ramp10ms_us t_us"
   [droop]="droop_copy_na droop_h_na"
 )
 declare -A block=(
   [vi_in_pm]="vi_in" [vi_ref_pm]="vi_ref" [si_pm]="si_cell" [cmp_pm]="comp"
-  [cmp_t]="comp" [bias_up]="bias" [droop]="park"
+  [bias_pm]="bias" [cmp_t]="comp" [bias_up]="bias" [droop]="park"
 )
 
 # The input loop's row holds at both ends of the input range, so its bench runs at each end.
@@ -52,7 +53,7 @@ run() {
 
 # Longest first, so that cmp_t does not start last and set the wall time alone.
 started=$(date -u '+%Y-%m-%d %H:%M UTC')
-for bench in cmp_t bias_up droop vi_ref_pm si_pm vi_in_pm cmp_pm; do
+for bench in cmp_t bias_up droop vi_ref_pm si_pm vi_in_pm cmp_pm bias_pm; do
   if ! [[ " $benches " == *" $bench "* ]]; then
     continue
   fi

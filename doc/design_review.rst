@@ -214,8 +214,13 @@ R3-14 and the RTOP crossings of the drawn reference array, so that change was no
      - Review, case 4: the driver's 4:1 shunt loop has no stability figure (hand estimate about 95
        degrees), and R3-10 added 4.8 pF of decoupling on VBPC.
      - minor
-     - Open. A loop-gain ``.ac`` bench on the driver, with the next bias work.
-     - none yet
+     - Closed. ``bias_pm`` opens the loop where the shunt drains meet VBPC (a copy of the leaf
+       with the drains on their own port, written by the Makefile) and loads the line with the
+       whole core. The margin is 82.2 to 86.7 degrees over tt, ss_cold and ff_hot at both
+       temperature ends, with a crossing of 6 to 9 MHz. The loop has only about 11 dB of gain,
+       so a current step into VBPC still overshoots by 5 to 11 %, which a two-pole fit of the
+       loop gain predicts.
+     - own row ``pm_bias`` (at least 45 degrees)
    * - R3-13
      - Review of the proposed repair, case 1: the scratch runs that gave -0.108 % held the lower
        cascode line with an ideal source. A real line from a diode branch of 5 to 10 uA on about

@@ -138,6 +138,7 @@ the converter rows, because its stored residue is still off by up to 0.36 %.
 | reference loop phase margin | 55 deg | 67.7 deg (125 C) | 67.4 deg (ss_cold, 125 C) | extracted ref_array |
 | memory cell sampling loop phase margin | 45 deg | 74.6 deg (-40 C) | 54.1 deg schematic, 54.9 deg drawn (ss_cold, -40 C) | both |
 | comparator input loop phase margin | 45 deg | 95.3 deg (-40 C) | 89.0 deg (ss_cold, -40 C) | schematic |
+| bias line driver phase margin (own row) | 45 deg | 85.1 / 83.2 deg (-40 / 125 C) | 82.2 deg (ff_hot, 125 C) | schematic |
 | droop over 750 ns (copy) and 500 ns (holder), worst input | | -4.0 / -1.6 nA | +4.3 / +2.4 nA (ff_hot) | schematic, extracted ref_array |
 
 The droop deck has no row, so `signoff run` does not run it. Its figures come from
@@ -153,6 +154,7 @@ The droop deck has no row, so `signoff run` does not run it. Its figures come fr
 | cmp_ofs, cmp_t | bias, reference loop, park, A, B and the comparator | threshold and decision time after real P2 to P3 transitions | a residue fixture scaled from a replica res_high_po sets the previous residue and the test current, as the rows define them against known currents |
 | si_pm | bias, reference loop, park and three cells | sampling loop gain | the loop is broken at the gate by a kit transmission gate, and a fixture sets the residue |
 | vi_in_pm, vi_ref_pm, cmp_pm | each loop with its real load | loop gain | the loop is broken for the AC injection |
+| bias_pm | the bias block's line driver with the whole core on VBPC | loop gain | the loop is broken at the shunt drains, on a copy of the bias leaf that the Makefile writes with those drains on a port of their own |
 | bias_up | whole core, controls idle | start-up from three dead states | unit-gain E-sources copy the supply and the bias lines to probe nodes for the measures only; nothing stands in for a block |
 
 ![Staircase at tt](staircase_tt.png)
