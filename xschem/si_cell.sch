@@ -332,7 +332,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 50 0 1 {name=l135 lab=IO}
+C {devices/lab_pin.sym} 20 50 0 1 {name=l135 lab=MID}
 C {devices/lab_pin.sym} 20 110 0 1 {name=l136 lab=G}
 C {devices/lab_pin.sym} -20 80 0 0 {name=l137 lab=SMP_DELAYED}
 C {devices/lab_pin.sym} 20 80 0 1 {name=l138 lab=VSS}
@@ -342,7 +342,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 180 50 0 1 {name=l139 lab=IO}
+C {devices/lab_pin.sym} 180 50 0 1 {name=l139 lab=MID}
 C {devices/lab_pin.sym} 180 110 0 1 {name=l140 lab=G}
 C {devices/lab_pin.sym} 140 80 0 0 {name=l141 lab=SMP_DELAYED}
 C {devices/lab_pin.sym} 180 80 0 1 {name=l142 lab=VSS}
@@ -362,7 +362,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 270 0 1 {name=l147 lab=IO}
+C {devices/lab_pin.sym} 20 270 0 1 {name=l147 lab=MID}
 C {devices/lab_pin.sym} 20 210 0 1 {name=l148 lab=G}
 C {devices/lab_pin.sym} -20 240 0 0 {name=l149 lab=SMP_DELAYED_B}
 C {devices/lab_pin.sym} 20 240 0 1 {name=l150 lab=VDD}
@@ -372,7 +372,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 180 270 0 1 {name=l151 lab=IO}
+C {devices/lab_pin.sym} 180 270 0 1 {name=l151 lab=MID}
 C {devices/lab_pin.sym} 180 210 0 1 {name=l152 lab=G}
 C {devices/lab_pin.sym} 140 240 0 0 {name=l153 lab=SMP_DELAYED_B}
 C {devices/lab_pin.sym} 180 240 0 1 {name=l154 lab=VDD}
@@ -536,3 +536,48 @@ C {devices/lab_pin.sym} 1300 330 0 1 {name=l202 lab=VSS}
 C {devices/capa.sym} 1400 300 0 0 {name=CW3 value=5f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 1400 270 0 1 {name=l203 lab=X}
 C {devices/lab_pin.sym} 1400 330 0 1 {name=l204 lab=VSS}
+T {SERIES SWITCH} 0 640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 720 0 0 {name=MTN L=0.15 W=16 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 690 0 1 {name=l300 lab=IO}
+C {devices/lab_pin.sym} 20 750 0 1 {name=l301 lab=MID}
+C {devices/lab_pin.sym} -20 720 0 0 {name=l302 lab=SMP_LATE}
+C {devices/lab_pin.sym} 20 720 0 1 {name=l303 lab=VSS}
+T {wide, so MID stays tied to IO while the gate switch opens} 90 700 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 880 0 0 {name=MTP L=0.35 W=16 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 910 0 1 {name=l304 lab=IO}
+C {devices/lab_pin.sym} 20 850 0 1 {name=l305 lab=MID}
+C {devices/lab_pin.sym} -20 880 0 0 {name=l306 lab=SMP_LATE_B}
+C {devices/lab_pin.sym} 20 880 0 1 {name=l307 lab=VDD}
+T {as the NMOS} 90 860 0 0 0.25 0.25 {}
+T {MID floats in hold, so IO no longer swings against the held gate through the switch.} 0 940 0 0 0.25 0.25 {}
+T {The series switch opens after both gate-switch halves and their dummies have switched.} 0 960 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 440 0 0 {name=MI6P L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 470 0 1 {name=l308 lab=SMP_LATE_B}
+C {devices/lab_pin.sym} 660 410 0 1 {name=l309 lab=VDD}
+C {devices/lab_pin.sym} 620 440 0 0 {name=l310 lab=SMP_LATE}
+C {devices/lab_pin.sym} 660 440 0 1 {name=l311 lab=VDD}
+T {kit inverter} 730 420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 540 0 0 {name=MI6N L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 510 0 1 {name=l312 lab=SMP_LATE_B}
+C {devices/lab_pin.sym} 660 570 0 1 {name=l313 lab=VSS}
+C {devices/lab_pin.sym} 620 540 0 0 {name=l314 lab=SMP_LATE}
+C {devices/lab_pin.sym} 660 540 0 1 {name=l315 lab=VSS}
+C {devices/capa.sym} 1500 300 0 0 {name=CW4 value=5f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 1500 270 0 1 {name=l316 lab=MID}
+C {devices/lab_pin.sym} 1500 330 0 1 {name=l317 lab=VSS}

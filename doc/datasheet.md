@@ -17,7 +17,10 @@ and is never switched off. R cancels in every ratio that sets a code.
 Three identical switched-current memory cells, H, A and B, sink current from BUS. A cell samples
 with its gate switch closed, so its memory device takes whatever the bus forces through it, and
 holds that current once the switch opens. A cell therefore only ever returns the current that it
-sampled, and charge injection, output conductance and droop are the only errors of a copy.
+sampled, and charge injection, output conductance and droop are the only errors of a copy. The
+gate switch reaches IO through a series switch that opens after it, so the node between them
+floats in hold and IO's swing between the sample and the read does not couple into the held
+gate through the switch.
 
 Each bit cycle uses the three cells as follows:
 
@@ -105,7 +108,7 @@ opposite edges.
 | vi_in_mirror | VDD VSS G VCAS RTOP BUS VPARK IN_ON | pass and cascoded 1:1 copy, 1024 um2 each, steering |
 | ref_array | VDD VSS G VCAS RTOP BUS VPARK REF_ON PED_ON | 8 pass, 8 I_ref and 1 pedestal units with cascodes and dummies |
 | res_pair | VSS RIN RREF | R_in and R_ref interleaved with dummies |
-| si_cell | VDD VSS BUS VPARK ON SMP VGR VCR VBN | memory device with a 16 x 20 um MIM hold capacitor, regulated cascode, J = 12 reference units, gate switch of repeated units with dummies, NMOS half opening first |
+| si_cell | VDD VSS BUS VPARK ON SMP VGR VCR VBN | memory device with a 16 x 20 um MIM hold capacitor, regulated cascode, J = 12 reference units, gate switch of repeated units with dummies, NMOS half opening first, and a series switch to IO that opens last |
 | park | VDD VSS VPARK VBN | holds VPARK near the bus voltage |
 | comp | VDD VSS IN ON RST STROBE OUT VBN | NMOS common-source input stage with resistive feedback and complementary follower clamps, preamplifier, StrongARM latch, set-reset latch |
 | bias | VDD VSS VBP VBPC VBN VBNC | constant-gm reference with start-up, and a flipped-follower driver for the cascode line VBPC |

@@ -199,3 +199,143 @@ configuration, `signoff sim CONFIG dbl` with the reference steered as the sequen
 The schematic cell reads -0.102 % at worst in the same deck, so the drawn cell still costs up to
 0.26 % and the converter stays on the schematic cell. `signoff run signoff/si_cell.toml` ends
 SIGNOFF PASS with pm_si at 54.9 deg worst.
+
+## Series switch in the schematic
+
+The drawing could not take G to IO much below 0.25 fF, because a tenth of a fF sits inside the
+gate-switch devices themselves, between the li of the G and IO columns. The cell now cuts the
+path in the circuit. The gate switch ends on a node MID, and a series switch (MTN, MTP) joins MID
+to IO. The series switch opens last, on SMP_LATE and a sixth inverter's SMP_LATE_B, so MID floats
+in hold at the level it had at the sample instant. IO's swing between the sample and the read
+then reaches G only through the wiring between them.
+
+We sized it on scratch copies of the schematic netlist with ideal capacitors standing in for the
+drawing (`signoff sim CONFIG dbl --corner ss_cold --at temp=T` with the library pointed at the
+copy). The figures are doubled / stored b = 0 / stored b = 1, in %.
+
+| run | series switch | added capacitors | -40 C | 125 C |
+|---|---|---|---|---|
+| A | none | 0.25 fF G to IO | -0.121 / -0.298 / -0.360 | -0.081 / -0.238 / -0.283 |
+| B | W 3, PMOS on SMP_DELAYED_B | 0.15 fF G to MID, 0.05 fF G to IO | -0.121 / -0.287 / -0.318 | 0.034 / -0.012 / -0.049 |
+| C | W 3, PMOS on SMP_LATE_B | as B | -0.106 / -0.258 / -0.285 | -0.042 / -0.107 / -0.162 |
+| D | W 3 | none | -0.093 / -0.214 / -0.246 | not run |
+| F | W 3, 40 fF on MID | none | -0.044 / -0.118 / -0.142 | not run |
+| E | W 12 | none | -0.042 / -0.095 / -0.123 | -0.028 / -0.068 / -0.119 |
+| G | W 12 | 0.15 fF G to MID, 0.05 fF G to IO | -0.045 / -0.124 / -0.169 | -0.028 / -0.072 / -0.128 |
+| H, L | W 24 | none | -0.035 / -0.074 / -0.099 | -0.028 / -0.070 / -0.130 |
+| I | W 24 | 0.15 fF G to MID | -0.017 / -0.059 / -0.092 | not run |
+| J | W 24 | 0.15 fF G to MID, 0.05 fF G to IO | -0.033 / -0.100 / -0.143 | not run |
+| K | W 24 | 100 fF on MID | -0.026 / -0.061 / -0.090 | not run |
+| M | W 16, nf 4 (kept) | none | -0.040 / -0.086 / -0.123 | -0.028 / -0.064 / -0.119 |
+
+Run A, the old cell with 0.25 fF from G to IO, gives the drawn cell's figures, so that coupling is
+the whole of the drawn cell's extra error. Run I shows that G to MID costs nothing, since MID is
+quiet in hold. Run J shows that direct G to IO still costs about 0.05 % per 0.05 fF, so the drawing
+must keep G and IO apart outside the switches.
+
+A small series switch failed at -40 C (runs B to D). When the gate switch opens, its channel
+charge splits between G and MID, and the dummies are sized for the split that a low impedance on
+the IO side gives. A narrow series switch at ss_cold and -40 C, with IO near 1 V where its NMOS
+hardly conducts, leaves MID on a few fF behind several kOhm, so more of the charge lands on G.
+Capacitance on MID (run F) or a wider switch (runs E, H) restores the split. W 16 balances the
+two temperature ends, because at 125 C a wider switch reads slightly worse. With M at ss_cold and
+ff_hot (`signoff sim CONFIG dbl --corner ff_hot`), ff_hot reads 0.010 / 0.007 / -0.027 at -40 C
+and -0.011 / -0.031 / -0.084 at 125 C.
+
+## Series switch in the drawn cell
+
+The schematic now ends the gate switch on MID, and a series switch (MTN, MTP on SMP_LATE and a
+sixth inverter's SMP_LATE_B) joins MID to IO. The drawing in `layout/si_cell.tcl` follows it:
+
+- MTP hangs from the J array east of MSP2 and MTN stands east of MSN2, with MI6P and MI6N on a
+  shared ring side. The NMOS half of the gate switch sits 0.47 um further west to make room, and
+  the area stays 7074.8 um².
+- The gate switch's outer stubs and the IO slot east of the third J column carry MID. IO comes
+  down to the series switch on the last J column's metal4 line, which joins the third column's
+  line over the middle row, so IO no longer crosses a G line outside the hold capacitor.
+- MTN and MTP carry metal1 over half of each column, MID's half and IO's half at opposite ends.
+  This took MID to IO from 4.8 to 2.5 fF.
+- MSx2's gate joins MSx1's riser on a metal1 strap outside the rings, and SMP_LATE passes under
+  the PMOS G line on a metal2 bridge below a VSS plate.
+- The NMOS G line rises from the middle of MDN, 1.5 um from MDN's riser (see below).
+
+The first drawing, with MID in place but without the last three changes, read -0.32 / -1.05 /
+-1.09 % at ss_cold and -40 C. We bisected it on a reduced dbl deck (ss_cold, -40 C, residues 0
+and I_ref/2, both bits, about 1.5 CPU minutes a run) with extracted capacitors removed.
+
+| reduced run | doubled (%) | stored, b = 0 (%) | stored, b = 1 (%) |
+|---|---|---|---|
+| no wiring capacitors | -0.037 | -0.082 | -0.111 |
+| first drawing | -0.314 | -0.979 | -1.022 |
+| without G to SMP_DELAYED (0.59 fF) | -0.007 | +0.071 | +0.033 |
+| without G to SMP_LATE (0.36 fF) | -0.118 | -0.316 | -0.354 |
+| without G to SMP_DELAYED_B (0.55 fF) | -0.614 | -1.980 | -2.046 |
+| without MID to SMP_DELAYED (0.26 fF) | -0.280 | -0.887 | -0.929 |
+| without MID to IO (4.8 fF) | -0.300 | -0.943 | -0.982 |
+| without G to MID (0.23 fF) | -0.314 | -0.980 | -1.019 |
+
+The cost is in the wiring from G to the control lines that switch after the sample. Each fF
+moves the residue by about 0.53% doubled and 1.8% stored, falling edges (SMP_DELAYED,
+SMP_LATE) down and the rising SMP_DELAYED_B up, so only their sum counts at this corner. MID to
+SMP_DELAYED costs 0.13% of doubled slope per fF, MID to IO 0.003% per fF, and G to MID nothing
+measurable. The strap and the bridge took the sum from -0.40 to -0.05 fF, and the MDN riser
+beside the NMOS G line sets it at +0.14 fF, which also covers the schematic's own stored error.
+
+Extracted wiring capacitance (`signoff extract signoff/si_cell.toml si_cell`, Magic, c only).
+The before column is the previous drawing extracted against the previous netlist, with IO where
+MID is now.
+
+| coupling | before (fF) | after (fF) |
+|---|---|---|
+| G to IO | 0.248 | 0.021 |
+| MID to IO | | 2.50 |
+| G to MID | | 0.30 |
+| MID to SMP_DELAYED | | 0.29 |
+| IO to VGR | 0.332 | 0.333 |
+| IO to SMP_DELAYED | 0.534 | 0.188 |
+| IO to SMP_DELAYED_B | 1.087 | 0.189 |
+| G to SMP_DELAYED | 0.226 | 0.275 |
+| G to SMP_DELAYED_B | 0.596 | 0.724 |
+| G to SMP_LATE | 0.272 | 0.308 |
+| MID, every wiring capacitor | | 14.4 |
+
+MID's devices add 16.2 fF with both switches open (ngspice AC at tt), so MID to IO is 0.08 of
+MID's capacitance.
+
+The dbl bench of `signoff/adc8.toml` with si_cell's layout block added in a scratch copy
+(`signoff sim CONFIG dbl --corner CORNER --at temp=T`), doubled / stored b = 0 / stored b = 1
+in %. The schematic column is run M of the series switch's sizing, with no added capacitors.
+
+| corner | temp (C) | drawn | schematic |
+|---|---|---|---|
+| ss_cold | -40 | -0.028 / +0.049 / +0.045 | -0.040 / -0.086 / -0.123 |
+| ss_cold | 125 | +0.021 / +0.082 / -0.081 | -0.028 / -0.064 / -0.119 |
+| tt | 27 | +0.067 / +0.212 / +0.203 | not run |
+| ff_hot | -40 | +0.108 / +0.315 / +0.320 | +0.010 / +0.007 / -0.027 |
+| ff_hot | 125 | +0.050 / +0.156 / +0.135 | -0.011 / -0.031 / -0.084 |
+
+`signoff run signoff/si_cell.toml` ends SIGNOFF PASS, with pm_si at 55.0 degrees at worst.
+
+### Still open
+
+The balance that centres ss_cold overshoots at tt and ff_hot, which miss the 0.15% rows. The
+corners do not share one setting. A scratch drawing with MSN1's gate turned east and MDN's riser
+at 1.75 um from the G line (sum +0.05 fF) reads -0.071 / -0.152 / -0.207 at ss_cold and -40 C,
+-0.023 / -0.094 / -0.181 at 125 C, +0.023 / +0.064 / +0.039 at tt and +0.045 / +0.118 / +0.106
+at ff_hot and -40 C. The spread between ss_cold and ff_hot is about 0.3% in the stored residue
+against 0.1% on the schematic. About 0.1% of it comes from MID's couplings, mostly MID to
+SMP_DELAYED inside MSN1 and MSN2 and along the strap, which costs more than twice as much at
+ss_cold as at ff_hot. The rest comes from G's own couplings to the three control lines, about 0.3 to 0.7
+fF each, most of it inside the switches and dummies (0.26 fF from G to SMP_DELAYED_B inside
+MDN alone). Extra capacitance on MID does not help (30 fF moved the reduced ss_cold figures by
+0.002%).
+
+## Where the converter stands
+
+With the balance above, the drawn cell misses the stored-residue rows at tt and ff_hot, and the
+scratch drawing with the smaller sum misses them at ss_cold, so the converter stays on the
+schematic cell. Four repairs of the drawn cell are recorded in this note. The next one has to
+take G's and MID's couplings to the control lines below the imbalance that the corners can
+absorb, which means redrawing the contacts of the gate switch and its dummies away from their
+gate strips, or resizing the dummies for the drawn cell's kicks.
+
