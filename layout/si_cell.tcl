@@ -464,6 +464,22 @@ via3 $x_link $track(G)
 lappend span(G) $x_link
 
 # SERIES SWITCH
+# MID on the even columns, strapped on metal2 to the gate switch's MID contact, and IO on the
+# odd ones, strapped east to the last J column's line.
+proc series_straps {cell x y_mid x_mid y_io x_io} {
+    foreach k {0 2 4} {
+        via1 [expr {$x + [column $cell $k]}] $y_mid
+    }
+    rect m2 [expr {$x_mid - 0.13}] [expr {$y_mid - 0.13}] [expr {$x + [column $cell 4] + 0.13}] [expr {$y_mid + 0.13}]
+    foreach k {1 3} {
+        via1 [expr {$x + [column $cell $k]}] $y_io
+    }
+    rect m2 [expr {$x + [column $cell 1] - 0.13}] [expr {$y_io - 0.13}] [expr {$x_io + 0.14}] [expr {$y_io + 0.13}]
+    via2 $x_io $y_io
+    via3 $x_io $y_io
+    rect m3 [expr {$x_io - 0.25}] [expr {$y_io - 0.25}] [expr {$x_io + 0.25}] [expr {$y_io + 0.25}]
+}
+
 # MTP hangs from the J array east of MSP2 with MI6P hung below it, and MTN stands east of
 # MSN2 with MI6N on top, each pair sharing a ring side. Their outer columns are MID, joined
 # on metal2 to the MID contact of MSP2 or MSN2. IO leaves them eastwards to the last J
@@ -480,18 +496,7 @@ set x_to [expr {$x_tp + [finger si_cell_ptsw 3] + 0.155}]
 rect m1 $x_from [expr {$gate - 0.115}] $x_to [expr {$gate + 0.115}]
 set top [expr {$y + [size si_cell_ptsw gate]}]
 rect m1 $x_from [expr {$top - 0.115}] $x_to [expr {$top + 0.115}]
-foreach k {0 2 4} {
-    via1 [expr {$x_tp + [column si_cell_ptsw $k]}] $y_mid_p
-}
-rect m2 [expr {$x_mid_p - 0.13}] [expr {$y_mid_p - 0.13}] [expr {$x_tp + [column si_cell_ptsw 4] + 0.13}] [expr {$y_mid_p + 0.13}]
-set y_io_p [expr {$y - 1.17}]
-foreach k {1 3} {
-    via1 [expr {$x_tp + [column si_cell_ptsw $k]}] $y_io_p
-}
-rect m2 [expr {$x_tp + [column si_cell_ptsw 1] - 0.13}] [expr {$y_io_p - 0.13}] [expr {$x_io_east + 0.14}] [expr {$y_io_p + 0.13}]
-via2 $x_io_east $y_io_p
-via3 $x_io_east $y_io_p
-rect m3 [expr {$x_io_east - 0.25}] [expr {$y_io_p - 0.25}] [expr {$x_io_east + 0.25}] [expr {$y_io_p + 0.25}]
+series_straps si_cell_ptsw $x_tp $y_mid_p $x_mid_p [expr {$y - 1.17}] $x_io_east
 
 set y_inv [expr {$y - [size si_cell_ptsw hh] - [size si_cell_pinv_series hh]}]
 place si_cell_pinv_series $x_tp $y_inv
@@ -522,18 +527,8 @@ rect m1 [expr {$x_join - 0.115}] [expr {$bottom - 0.115}] [expr {$x_tn + [finger
 rect m1 [expr {$x_join - 0.115}] [expr {$top - 0.115}] [expr {$x_tn + [finger si_cell_ntsw 3] + 0.145}] [expr {$top + 0.115}]
 rect m1 [expr {$x_join - 0.115}] [expr {$bottom - 0.115}] [expr {$x_join + 0.115}] [expr {$top + 0.115}]
 via1 $x_join $y
-foreach k {0 2 4} {
-    via1 [expr {$x_tn + [column si_cell_ntsw $k]}] $y_mid_n
-}
-rect m2 [expr {$x_mid_n - 0.13}] [expr {$y_mid_n - 0.13}] [expr {$x_tn + [column si_cell_ntsw 4] + 0.13}] [expr {$y_mid_n + 0.13}]
 set y_io_n [expr {$y + 1.5}]
-foreach k {1 3} {
-    via1 [expr {$x_tn + [column si_cell_ntsw $k]}] $y_io_n
-}
-rect m2 [expr {$x_tn + [column si_cell_ntsw 1] - 0.13}] [expr {$y_io_n - 0.13}] [expr {$x_io_east + 0.14}] [expr {$y_io_n + 0.13}]
-via2 $x_io_east $y_io_n
-via3 $x_io_east $y_io_n
-rect m3 [expr {$x_io_east - 0.25}] [expr {$y_io_n - 0.25}] [expr {$x_io_east + 0.25}] [expr {$y_io_n + 0.25}]
+series_straps si_cell_ntsw $x_tn $y_mid_n $x_mid_n $y_io_n $x_io_east
 
 # MI6N, its gate via on MTN's join so that one riser serves both
 set y_inv [expr {2 * [size si_cell_ntsw hh] + [size si_cell_ninv_series hh]}]

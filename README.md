@@ -22,8 +22,8 @@ order of their reads every bit.
 
 ## Results
 
-Figures from `.ci/run` in a clean clone of commit c6982fa with an empty HOME, run on
-2026-12-22 from 16:57 UTC for 909 s on 8 cores: SIGNOFF OPEN on adc8 with only the model's and
+Figures from `.ci/run` in a clean clone of commit 0cc1163 with an empty HOME, run on
+2026-12-22 from 22:12 UTC for 984 s on 8 cores: SIGNOFF OPEN on adc8 with only the model's and
 the sequencer's rows failing, SIGNOFF PASS on si_cell and ref_array. ref_array is simulated from
 its extracted layout (capacitance only) in every bench that holds it. si_cell is drawn and signed
 off on its own, but the converter rows still simulate its schematic, because the drawn cell's
@@ -34,21 +34,22 @@ not built yet. Margin is the distance to the limit as a share of the limit.
 |---|---|---|---|---|---|---|
 | function_tt (conv.bad_codes) | 0 codes | 0 | tt | | schematic cells, extracted ref_array | met |
 | function (conv.bad_codes) | 0 codes | 0 | every corner | | same | met |
-| staircase (conv.max_err_lsb) | 1 LSB | 0.0001 LSB | tt (0 at ss_cold and ff_hot) | 100 % | same | met |
-| doubling (dbl.gain_err_pct) | 0.15 % | 0.102 % | ss_cold, 125 C | 32 % | same | met |
-| comp_offset (cmp_ofs.offset_na) | +-50 nA, 3 sigma | -18.0 to +38.5 nA | tt (low), ff_hot (high) | 23 % | same, 30 samples a corner | met |
+| staircase (conv.max_err_lsb) | 1 LSB | 0.0 LSB | every corner | 100 % | same | met |
+| doubling (dbl.gain_err_pct) | 0.15 % | 0.119 % | ss_cold, 125 C | 21 % | same | met |
+| comp_offset (cmp_ofs.offset_na) | +-50 nA, 3 sigma | -22.0 to +32.2 nA | ss_cold (low), ff_hot (high) | 36 % | same, 30 samples a corner | met |
 | comp_time (cmp_t.t_decide_ns) | 150 ns | 127.1 ns | ss_cold, 125 C | 15 % | same | met |
-| offset (fe.offset_lsb, comparator threshold included) | +-2 LSB, 3 sigma | -1.42 to +1.31 LSB (mean -0.06, sigma 0.45) | tt, 30 samples | 29 % | same | met |
-| gain (fe.gain_err_pct) | +-1.5 %, 3 sigma | -1.00 to +0.90 % (mean -0.05, sigma 0.32) | tt, 30 samples | 33 % | same | met |
+| offset (fe.offset_lsb, comparator threshold included) | +-2 LSB, 3 sigma | -1.27 to +1.19 LSB (mean -0.04, sigma 0.41) | tt, 30 samples | 36 % | same | met |
+| gain (fe.gain_err_pct) | +-1.5 %, 3 sigma | -1.00 to +0.91 % (mean -0.04, sigma 0.32) | tt, 30 samples | 34 % | same | met |
 | pm_vi_in | 55 deg | 57.0 deg | ff_hot, 125 C, 0.72 V | 4 % | schematic | met |
 | pm_vi_ref | 55 deg | 67.4 deg (also on the drawn array alone) | ss_cold, 125 C | 23 % | extracted ref_array | met |
-| pm_si | 45 deg | 54.1 deg (54.9 on the drawn cell alone) | ss_cold, -40 C | 20 % | schematic (drawn) | met |
+| pm_si | 45 deg | 54.2 deg (55.0 on the drawn cell alone) | ss_cold, -40 C | 20 % | schematic (drawn) | met |
 | pm_comp | 45 deg | 89.0 deg | ss_cold, -40 C | 98 % | schematic | met |
 | startup (bias_up.t_us) | 10 us | 8.26 us | ss_cold, -40 C | 17 % | whole core, schematic | met |
 | supply_current (idd.avg_ua) | 450 uA | 356 uA | tt | 21 % | schematic cells, extracted ref_array | met |
 | own: startup_forced, startup_slow_ramp | 10 us | 7.79 us, 0 us | ss_cold, 125 C | 22 % | whole core | met |
-| own: doubling_stored_b0 | +-0.15 % | -0.057 % | ss_cold, -40 C | 62 % | schematic cells | met |
-| own: doubling_stored_b1 | +-0.15 % | -0.102 % | ss_cold, 125 C | 32 % | schematic cells | met |
+| own: doubling_stored_b0 | +-0.15 % | -0.085 % | ss_cold, -40 C | 44 % | schematic cells | met |
+| own: doubling_stored_b1 | +-0.15 % | -0.119 % | ss_cold, 125 C | 21 % | schematic cells | met |
+| own: pm_bias | 45 deg | 82.2 deg | ff_hot, 125 C | 83 % | schematic | met |
 | model_agreement, dnl, inl, missing_codes | | not built | | | | pending |
 | seq_bench, seq_setup, seq_hold, seq_route | | not built | | | | pending |
 
@@ -61,9 +62,11 @@ slowly at ss_cold and -40 C.
 
 The doubling row is met since the memory cell's hold capacitor went from 16 x 33 to 16 x 20 um,
 so that a cell at its lowest current settles by the sample instant, and the reference array's
-output stubs stopped crossing its sense rail on metal 2. On the drawn si_cell the stored
-residue still reads up to -0.36 % (0.25 fF from the memory gate to IO is left, part of it inside
-the gate switch), so the converter rows stay on the schematic cell, as `signoff/pending` says.
+output stubs stopped crossing its sense rail on metal 2. The memory cell's gate switch now
+reaches IO through a series switch that opens last, which took the drawn cell's coupling from
+the held gate to IO from 0.25 to 0.021 fF. The drawn cell still reads +0.20 to +0.32 % of stored
+residue at tt and ff_hot, from the held gate's coupling to the switch controls, so the converter
+rows stay on the schematic cell, as `signoff/pending` says.
 
 The whole converter wakes up in 10 us: the conversion that starts 9.88 us after the supply is
 final converts correctly at tt, ss_cold and ff_hot (`benches/wake.sp` on commit c6982fa, run
@@ -88,7 +91,7 @@ make crossings  # each block's shortest bench at the two crossing corners, outsi
 | command | wall time on 8 cores | what it runs |
 |---|---|---|
 | `make convert` | about 6 minutes (354 s of CPU at tt on commit 84fac87), silent until the codes | eight conversions at tt on one ngspice thread |
-| `make check` | about 15 minutes (`.ci/run` on commit c6982fa took 909 s) | every configuration in `signoff/`, with faults |
+| `make check` | about 16 minutes (`.ci/run` on commit 0cc1163 took 984 s) | every configuration in `signoff/`, with faults |
 | `make crossings` | about 9 minutes | 14 short runs, four at a time |
 
 `.ci/run` installs what is missing and runs `make check`.

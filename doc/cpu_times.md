@@ -99,3 +99,10 @@ with fe, idd and the short benches still to go: 8 jobs at a time, conv cut at it
 limit, and cmp_ofs's 90 samples took 38 minutes of it. The whole CI therefore does not meet the
 60-minute aim on 8 cores yet; the comparator's search on the real reference loop is the first
 thing to shorten.
+
+## CI run, commit 0cc1163
+
+`.ci/run` in a clean clone of commit 0cc1163 with an empty HOME and CI=true, started 2026-12-22
+22:12 UTC on the 8-core machine, passed in 984 s of wall time. Its adc8 spec group took 950 s,
+with the series switch in the schematic si_cell and the new bias_pm bench (six points of about
+6 s each). The per-bench wall times were not tabulated for this run.

@@ -121,3 +121,20 @@ whole core as the load) gave the figures below, so both crossings now meet the s
   runs with the bracket still 38 nA wide (-27.2 to +10.5 nA). Every decision of that run went the
   right way, in 126.9 to 127.0 ns. The deck of f16d427 restarts its slope estimate for each
   previous level, and its search closed in 7 runs a level here.
+
+## Rerun after the series switch, and the bias driver's loop
+
+si_cell gained its series switch in commit 0cc1163, and `bias_pm` is new since commit 6f21443.
+`JOBS=2 crossings/run.sh si_pm droop` ran on commit 0cc1163 (2026-12-22, 22:13 UTC) with the
+redrawn cell, and `JOBS=2 crossings/run.sh si_pm droop bias_pm` on the same tree with the
+schematic change not yet committed (20:35 UTC). Only bias_pm's figures are taken from the
+earlier run, because its deck does not contain si_cell's drawing.
+
+| block | bench | corner | figure | limit (row) | status | CPU time |
+|---|---|---|---|---|---|---|
+| si_cell | si_pm | ss_cold_res_low | 56.5 deg | at least 45 deg (pm_si) | met | 13.3 s |
+| si_cell | si_pm | ff_hot_low_vdd | 80.4 deg | at least 45 deg (pm_si) | met | 8.7 s |
+| park | droop | ss_cold_res_low | copy -3.54 nA, holder +1.30 nA | no row | | 27.5 s |
+| park | droop | ff_hot_low_vdd | copy +4.38 nA, holder +2.78 nA | no row | | 22.5 s |
+| bias | bias_pm | ss_cold_res_low | 86.5 deg | at least 45 deg (pm_bias) | met | 11.7 s |
+| bias | bias_pm | ff_hot_low_vdd | 85.7 deg | at least 45 deg (pm_bias) | met | 7.1 s |

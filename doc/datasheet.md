@@ -118,34 +118,34 @@ make each control's complement need ground.
 
 ## Performance
 
-Figures from `.ci/run` on commit c6982fa (2026-12-22, 16:57 UTC). Every converter figure comes
+Figures from `.ci/run` on commit 0cc1163 (2026-12-22, 22:12 UTC). Every converter figure comes
 from the transistors with the reference array extracted from its layout (capacitance only) and
 the other blocks as schematics with estimated wire loads; no figure comes from the behavioural
 model yet. The drawn memory cell is signed off on its own (DRC, LVS, pm_si) but not yet used in
-the converter rows, because its stored residue is still off by up to 0.36 %.
+the converter rows, because its stored residue reads +0.20 to +0.32 % at tt and ff_hot.
 
 | figure | limit | typical (tt) | worst over corners | source |
 |---|---|---|---|---|
-| staircase error, offset and gain removed | 1 LSB | 0.0001 LSB | 0.0001 LSB (tt) | schematic, extracted ref_array |
-| doubled residue, local gain error | 0.15 % | -0.009 / -0.018 % (-40 / 125 C) | -0.026 % (ss_cold, -40 C) | same |
-| stored residue, local gain error, b = 0 | 0.15 % | -0.017 / -0.035 % | -0.057 % (ss_cold, -40 C) | same |
-| stored residue, local gain error, b = 1 | 0.15 % | -0.043 / -0.081 % | -0.102 % (ss_cold, 125 C) | same |
-| comparator offset, mean +- 3 sigma | 50 nA | -18.0 to +30.0 nA | +38.5 nA (ff_hot) | same, 30 samples a corner |
+| staircase error, offset and gain removed | 1 LSB | 0.0 LSB | 0.0 LSB (every corner) | schematic, extracted ref_array |
+| doubled residue, local gain error | 0.15 % | -0.009 / -0.017 % (-40 / 125 C) | -0.042 % (ss_cold, -40 C) | same |
+| stored residue, local gain error, b = 0 | 0.15 % | -0.020 / -0.032 % | -0.085 % (ss_cold, -40 C) | same |
+| stored residue, local gain error, b = 1 | 0.15 % | -0.046 / -0.086 % | -0.119 % (ss_cold, 125 C) | same |
+| comparator offset, mean +- 3 sigma | 50 nA | -17.2 to +28.3 nA | -22.0 nA (ss_cold), +32.2 nA (ff_hot) | same, 30 samples a corner |
 | comparator decision time, 50 nA | 150 ns | 126.6 / 126.8 ns | 127.1 ns (ss_cold, 125 C) | same |
-| input offset with the comparator's threshold, mean +- 3 sigma | 2 LSB | -1.42 to +1.31 LSB | tt only | same, 30 samples |
-| gain error, mean +- 3 sigma | 1.5 % | -1.00 to +0.90 % | tt only | same, 30 samples |
+| input offset with the comparator's threshold, mean +- 3 sigma | 2 LSB | -1.27 to +1.19 LSB | tt only | same, 30 samples |
+| gain error, mean +- 3 sigma | 1.5 % | -1.00 to +0.91 % | tt only | same, 30 samples |
 | supply current, mid-scale, 100 kS/s | 450 uA | 356 uA | tt only | same |
 | bias start-up, whole core | 10 us | 6.5 / 7.3 us | 8.26 us (ss_cold, -40 C) | schematic |
 | wake-up, first correct conversion | | 9.88 us | 9.88 us at every corner | schematic cells, extracted ref_array (`wake` on commit c6982fa, outside CI) |
 | input loop phase margin | 55 deg | 58.9 deg (125 C, 0.72 V) | 57.0 deg (ff_hot, 125 C, 0.72 V) | schematic |
 | reference loop phase margin | 55 deg | 67.7 deg (125 C) | 67.4 deg (ss_cold, 125 C) | extracted ref_array |
-| memory cell sampling loop phase margin | 45 deg | 74.6 deg (-40 C) | 54.1 deg schematic, 54.9 deg drawn (ss_cold, -40 C) | both |
+| memory cell sampling loop phase margin | 45 deg | 74.6 deg (-40 C) | 54.2 deg schematic, 55.0 deg drawn (ss_cold, -40 C) | both |
 | comparator input loop phase margin | 45 deg | 95.3 deg (-40 C) | 89.0 deg (ss_cold, -40 C) | schematic |
 | bias line driver phase margin (own row) | 45 deg | 85.1 / 83.2 deg (-40 / 125 C) | 82.2 deg (ff_hot, 125 C) | schematic |
-| droop over 750 ns (copy) and 500 ns (holder), worst input | | -4.0 / -1.6 nA | +4.3 / +2.4 nA (ff_hot) | schematic, extracted ref_array |
+| droop over 750 ns (copy) and 500 ns (holder), worst input | | -4.3 / -2.0 nA | +4.1 / +2.3 nA (ff_hot) | schematic, extracted ref_array |
 
 The droop deck has no row, so `signoff run` does not run it. Its figures come from
-`signoff sim` of the droop deck on the netlists of commit c6982fa (hold capacitor 16 x 20 um).
+`signoff sim` of the droop deck on the netlists of commit 0cc1163 (series switch in si_cell).
 
 ## Testbenches
 
