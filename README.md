@@ -69,7 +69,7 @@ residue at tt and ff_hot, from the held gate's coupling to the switch controls, 
 rows stay on the schematic cell, as `signoff/pending` says.
 
 The whole converter wakes up in 10 us: the conversion that starts 9.88 us after the supply is
-final converts correctly at tt, ss_cold and ff_hot (`benches/wake.sp` on commit c6982fa, run
+final converts correctly at tt, ss_cold and ff_hot (`benches/wake.sp` on commit 0cc1163, run
 outside CI). Input overrange, RST_N abort and EN low behave as the datasheet says at tt
 (`doc/behaviour.md`, same commit), and each block's shortest bench at the two crossing corners
 is in `doc/crossings.md`. `signoff/pending` lists every open row and

@@ -112,6 +112,17 @@ configuration as below. Every case is met.
 | enable | `signoff sim build/work_behaviour2/behaviour.toml enable --corner tt` | 165 s |
 | wake | `signoff sim build/work_behaviour2/behaviour.toml wake --corner C`, C = tt, ss_cold, ff_hot | 213 to 221 s each |
 
+## Rerun after the series switch
+
+si_cell gained its series switch in commit 0cc1163, so the three benches and `wake` were run
+again on that commit with the same configuration copy (si_cell as its schematic, ref_array
+extracted): `signoff sim build/work_behaviour2/behaviour.toml overrange abort enable --corner tt
+-j 3` and `signoff sim build/work_behaviour2/behaviour.toml wake --corner tt,ss_cold,ff_hot -j 3`,
+2026-12-22 from 22:33 UTC. Every case of the table above is met again with the same codes: 0
+bad conversions and no shift after an overrange, 0 open violations and no DONE for the aborted
+conversion, 0 park violations and no extra START with EN low, and the first correct conversion
+9.88 us after the supply is final at tt, ss_cold and ff_hot.
+
 ## Runs
 
 Each bench was added to a copy of the converter's configuration, which includes its locked limits

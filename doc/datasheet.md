@@ -62,7 +62,7 @@ set-reset latch behind it holds the decision.
 | reference VREF | 0.64 V, through up to 1 kOhm |
 | clock CLK | 4 MHz, 2 ns edges |
 | I_ref over corners | 21 to 31 uA |
-| wake-up time | 10 us from the supply reaching its final value to the start of the first correct conversion (`wake` at tt, ss_cold and ff_hot on commit c6982fa, run outside CI) |
+| wake-up time | 10 us from the supply reaching its final value to the start of the first correct conversion (`wake` at tt, ss_cold and ff_hot on commit 0cc1163, run outside CI) |
 
 ## Ports
 
@@ -136,7 +136,7 @@ the converter rows, because its stored residue reads +0.20 to +0.32 % at tt and 
 | gain error, mean +- 3 sigma | 1.5 % | -1.00 to +0.91 % | tt only | same, 30 samples |
 | supply current, mid-scale, 100 kS/s | 450 uA | 356 uA | tt only | same |
 | bias start-up, whole core | 10 us | 6.5 / 7.3 us | 8.26 us (ss_cold, -40 C) | schematic |
-| wake-up, first correct conversion | | 9.88 us | 9.88 us at every corner | schematic cells, extracted ref_array (`wake` on commit c6982fa, outside CI) |
+| wake-up, first correct conversion | | 9.88 us | 9.88 us at every corner | schematic cells, extracted ref_array (`wake` on commit 0cc1163, outside CI) |
 | input loop phase margin | 55 deg | 58.9 deg (125 C, 0.72 V) | 57.0 deg (ff_hot, 125 C, 0.72 V) | schematic |
 | reference loop phase margin | 55 deg | 67.7 deg (125 C) | 67.4 deg (ss_cold, 125 C) | extracted ref_array |
 | memory cell sampling loop phase margin | 45 deg | 74.6 deg (-40 C) | 54.2 deg schematic, 55.0 deg drawn (ss_cold, -40 C) | both |
