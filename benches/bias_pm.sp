@@ -1,7 +1,6 @@
 bias_pm: cascode line driver loop gain at VBPC by Middlebrook injection
 
 * Leaves and levels. signoff drops the include of any leaf that it supplies itself.
-.include $ROOT/build/sim/bias.spice
 .include $ROOT/build/sim/res_pair.spice
 .include $ROOT/build/sim/ota_fc.spice
 .include $ROOT/build/sim/ref_array.spice
