@@ -69,16 +69,16 @@ module adc8_seq (
   logic       odd_bit;
   logic       p1, p2, p3, p4;
 
-  always_comb begin
-    cycle   = 4'(count_next >> 2);
-    phase   = count_next[1:0];
-    in_bit  = running_next && cycle >= 4'd1 && cycle <= 4'd8;
-    odd_bit = cycle[0];
-    p1      = phase == 2'd0;
-    p2      = phase == 2'd1;
-    p3      = phase == 2'd2;
-    p4      = phase == 2'd3;
-  end
+  // Continuous assignments, because Icarus does not fully support constant
+  // selects inside always_comb.
+  assign cycle   = 4'(count_next >> 2);
+  assign phase   = count_next[1:0];
+  assign in_bit  = running_next && cycle >= 4'd1 && cycle <= 4'd8;
+  assign odd_bit = cycle[0];
+  assign p1      = phase == 2'd0;
+  assign p2      = phase == 2'd1;
+  assign p3      = phase == 2'd2;
+  assign p4      = phase == 2'd3;
 
   logic sampling;
   logic first_a;
