@@ -85,18 +85,18 @@ signoff: all
 check: all test signoff
 
 # MAIN JOB
-# The whole converter on the default staircase at tt, each step's input and code printed.
-# signoff sim also judges the rows, and exits non-zero while one it cannot fill is open, so
-# its status is not this job's: the job fails only when no conversion came out.
-CONVERT_LOG := build/signoff/adc8.sim.conv/spec/conv/tt/post.log
+# The whole converter on the default staircase at tt, each step's input, code and the model's
+# code printed. signoff sim also judges the rows, and exits non-zero while one it cannot fill is
+# open, so its status is not this job's: the job fails only when no conversion came out.
+CONVERT_LOG := build/signoff/adc8.sim.conv/spec/conv/tt/command.log
 
 convert: all setup
-	@echo "convert: eight conversions at tt, one ngspice thread, about 6 minutes (354 s CPU on 2026-12-22)"
+	@echo "convert: eight conversions at tt on one ngspice thread, the model's block decks on another; about 10 minutes, silent until the codes"
 	@rm -f $(CONVERT_LOG)
 	@signoff sim signoff/adc8.toml conv --corner tt --samples 0 >build/convert.log 2>&1 \
 	  || echo "convert: signoff sim reports open rows, see build/convert.log"
 	@grep '^step' $(CONVERT_LOG) || { echo "convert: no conversion came out, see build/convert.log"; exit 1; }
-	@grep -E '^(fit_|max_err|bad_codes)' $(CONVERT_LOG)
+	@grep -E '^(model |fit_|max_err|bad_codes|model_diff)' $(CONVERT_LOG)
 
 # CROSSINGS
 # Each block's shortest bench at the two crossing corners, four runs at a time. Kept out of

@@ -206,7 +206,8 @@ if valid = 2
   let offset_zero = offsets[0]*1e9
   let offset_full = offsets[1]*1e9
   echo "offset_na = $&offset_na"
-  echo "offset after r of 0 and of I_ref: $&offset_zero nA, $&offset_full nA"
+  echo "offset_zero_na = $&offset_zero"
+  echo "offset_full_na = $&offset_full"
 else
   echo "cmp_ofs: a threshold was bracketed for $&valid of 2 previous states"
 end

@@ -176,8 +176,9 @@ let t_c = $&t_second + 6.6*$&period_cs
 let t_d = $&t_second + 6.95*$&period_cs
 meas tran sum_high avg i(vammeter) from=$&t_a to=$&t_b
 meas tran ref_high avg i(vammeter) from=$&t_c to=$&t_d
+let front_failed = 0
 if sum_low = sentinel | ref_low = sentinel | sum_high = sentinel | ref_high = sentinel
-  let failed = 1
+  let front_failed = 1
 end
 
 * THRESHOLD
@@ -259,8 +260,9 @@ if undecided = 1 & failed = 0
   end
 end
 
-if failed = 1
-  echo "fe: a measure failed, no figures"
+* The front end's figures stand without the threshold, and the model reads them alone.
+if front_failed = 1
+  echo "fe: a front-end measure failed, no figures"
 else
   let i_ref = 0.5*(ref_low + ref_high)
   let x_low = 256*(ref_low - sum_low)/(2*ref_low)
@@ -268,17 +270,21 @@ else
   let gain = (x_high - x_low)/224
   let gain_err_pct = (gain - 1)*100
   let front_offset = x_low/gain - 16
-  let comparator_offset = threshold/(i_ref/256)
-  let offset_lsb = front_offset + comparator_offset
   let i_ref_ua = i_ref*1e6
-  let threshold_na = threshold*1e9
   echo "i_ref_ua = $&i_ref_ua"
   echo "x_low_lsb = $&x_low"
   echo "x_high_lsb = $&x_high"
   echo "front_offset_lsb = $&front_offset"
-  echo "threshold_na = $&threshold_na"
   echo "gain_err_pct = $&gain_err_pct"
-  echo "offset_lsb = $&offset_lsb"
+  if failed = 1
+    echo "fe: no comparator threshold, so no offset figure"
+  else
+    let comparator_offset = threshold/(i_ref/256)
+    let offset_lsb = front_offset + comparator_offset
+    let threshold_na = threshold*1e9
+    echo "threshold_na = $&threshold_na"
+    echo "offset_lsb = $&offset_lsb"
+  end
 end
 .endc
 .end
