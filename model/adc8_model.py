@@ -48,7 +48,8 @@ class Parameters:
     droop_copy_na: float = 0.0  # first copy parked for 750 ns, positive: returns less
     droop_hold_na: float = 0.0  # holder over 500 ns, positive: returns less
     cmp_offset_na: float = 0.0  # threshold of the current into the comparator
-    noise_sample_in_na: float = 0.0
+    noise_sample_in_na: float = 0.0  # A takes I_in
+    noise_sample_pedestal_na: float = 0.0  # H takes A - I_ped
     noise_sample_copy_na: float = 0.0
     noise_sample_hold_na: float = 0.0
     noise_cmp_na: float = 0.0
@@ -143,7 +144,8 @@ class Converter:
         """Codes for an array of inputs."""
         vin = np.atleast_1d(np.asarray(vin, dtype=float))
         size = vin.shape
-        r = self.first_residue(vin) + self.draw(self.p.noise_sample_in_na, size)
+        r = self.first_residue(vin) + self.draw(self.p.noise_sample_in_na, size) \
+            + self.draw(self.p.noise_sample_pedestal_na, size)
         code = np.zeros(size, dtype=int)
         for _ in range(BITS):
             copies = self.draw(self.p.noise_sample_copy_na, size) + \
@@ -162,10 +164,14 @@ def ideal_code(vin):
 
 # LINEARITY
 
+OVERRANGE_LSB = 16  # the ramp's reach past each end, so an offset still leaves both end codes
+
+
 def ramp(points_per_code):
-    """A fine input ramp from half a code below zero scale to half a code above full scale."""
-    count = (CODES + 1) * points_per_code
-    return V_ZERO - LSB_V / 2 + (np.arange(count) + 0.5) * LSB_V / points_per_code
+    """A fine, uniform input ramp over the input range and OVERRANGE_LSB past each end."""
+    count = (CODES + 2 * OVERRANGE_LSB) * points_per_code
+    start = V_ZERO - OVERRANGE_LSB * LSB_V
+    return start + (np.arange(count) + 0.5) * LSB_V / points_per_code
 
 
 def linearity(codes, points_per_code):
@@ -287,6 +293,8 @@ class AnalogCore:
                 - (self.equations.doubled(r) - 2 * r)
             value = balance - float(transfer) + float(draw(self.p.noise_sample_hold_na, 1)[0])
         elif name == "h":
+            value = balance + float(draw(self.p.noise_sample_pedestal_na, 1)[0])
+        elif levels["in_on"]:
             value = balance + float(draw(self.p.noise_sample_in_na, 1)[0])
         elif others == ["h"]:
             # a copy of H carries half the doubled residue's error

@@ -192,8 +192,8 @@ def fit(results):
         droop_copy_na=need(droop, "droop_copy_na", "droop"),
         droop_hold_na=need(droop, "droop_h_na", "droop"),
     )
-    for name in ("noise_sample_in_na", "noise_sample_copy_na", "noise_sample_hold_na",
-                 "noise_cmp_na"):
+    for name in ("noise_sample_in_na", "noise_sample_pedestal_na", "noise_sample_copy_na",
+                 "noise_sample_hold_na", "noise_cmp_na"):
         values[name] = need(noise, name, "noise")
     return Parameters(**{name: float(value) for name, value in values.items()})
 
