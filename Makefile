@@ -12,7 +12,7 @@ SIM_NETLISTS := $(LEAVES:%=build/sim/%.spice)
 LVS_NETLISTS := $(LEAVES:%=build/lvs/%.spice)
 DRAWN := si_cell ref_array
 
-.PHONY: all setup netlist rtl layout test signoff check convert crossings flow clean
+.PHONY: all setup netlist rtl layout test signoff check convert crossings seq flow clean
 
 all: netlist rtl layout
 
@@ -103,6 +103,11 @@ convert: all setup
 # check, because CI runs only the configurations in signoff/.
 crossings: netlist layout
 	JOBS=4 crossings/run.sh
+
+# SEQUENCER BENCH
+# cocotb bench and reset test in Icarus, about 15 s; signoff runs it as the bench seq_tb.
+seq: setup
+	$(VENV_PYTHON) tests/seq/run.py
 
 # SEQUENCER FLOW
 # The stock OpenROAD flow on sky130hd from an empty build/flow, about 2 minutes on 2 cores.
