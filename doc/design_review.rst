@@ -11,6 +11,9 @@ doubling row (a lower cascode line for the cells and the reference, a park block
 the reference, 13 J units a cell) was read the same way before any of it was built; its
 findings are R3-13 to R3-17. The row was then met by a smaller hold capacitor, the bench fix of
 R3-14 and the RTOP crossings of the drawn reference array, so that change was not built.
+Cases R4-1 to R4-8 come from the review of the drawn core; they are open, with their failing
+cases, and no repair of them has been made yet. The planted faults and the check that catches
+each are listed after the table.
 
 .. list-table::
    :header-rows: 1
@@ -274,5 +277,89 @@ R3-14 and the RTOP crossings of the drawn reference array, so that change was no
        and the supply current stay. ``dbl`` at ss and 125 C was run with 16 x 25, 16 x 20 and 13
        units. The smaller capacitor costs about 1.36 times the injection and droop and 1.16
        times the kT/C noise of a held current; pm_si reads 54.1 deg and the copy's droop
-       +4.3 nA over 750 ns at worst (ff_hot). The noise estimate belongs to the model's work.
+       +4.3 nA over 750 ns at worst (ff_hot). The held current's noise is now the model's
+       estimate from ``.noise`` (``noise`` deck, run by ``model`` and ``conv``).
      - ``dbl``, ``si_pm``, ``droop``
+   * - R4-1
+     - ``fe`` on the drawn core: with the drawn si_cell in the converter, no mismatch sample of
+       two seeds brackets its threshold, so offset and gain cannot be judged on the extracted
+       core.
+     - serious
+     - Open. ``fe`` now prints its front-end figures even when the threshold lies outside its
+       test currents, so the model reads them, but the offset row still needs the threshold.
+     - none yet
+   * - R4-2
+     - Drawn cell's stored residue: with both drawn blocks extracted, ``dbl.gain_err_pct`` reads
+       0.247 % at tt and 0.320 % at ff_hot, both at -40 C, and every staircase code is one high.
+     - serious
+     - Open; the converter rows still simulate the schematic cell (``signoff/pending``).
+     - none yet
+   * - R4-3
+     - ``cmp_pm`` injects between BUS and the comparator's pin, so the input stage's own loop is
+       never opened. Broken at MA's gate, it has 35.5 deg at ff_hot, 125 C and -5 uA of input.
+     - serious
+     - Open.
+     - none yet
+   * - R4-4
+     - The OTAs' folding sinks, the bias block's MN1 and the comparator's tail leave saturation
+       at ss_cold (-40 C, 1.7 V) and at ff_hot (125 C, 1.9 V).
+     - moderate
+     - Open.
+     - none yet
+   * - R4-5
+     - Loop benches hold neighbours ideal: BUS and VPARK at 0.8 V in ``vi_in_pm``, an ideal bias
+       current in ``cmp_pm``, inductor ties in ``si_pm``, ideal switches in ``bias_up``.
+     - moderate
+     - Open; each fixture is named in the datasheet's bench table.
+     - none yet
+   * - R4-6
+     - The sequencer drives the cells through XSPICE bridges whose high level is the final
+       supply, so during a supply ramp the controls lead the blocks' own supply, and the logic's
+       current is missing from ``idd``.
+     - moderate
+     - Open.
+     - none yet
+   * - R4-7
+     - Every staircase step sits at a code centre, so ``max_err_lsb`` reads 0 for any transition
+       error under 0.5 LSB and then jumps to 1.
+     - moderate
+     - Open. The model's DNL and INL are the linearity figures, and ``model_diff_lsb`` compares
+       the model with the transistors on the same steps.
+     - ``model`` (dnl, inl)
+   * - R4-8
+     - The supply current is given at tt only (451 to 454 uA at ff_hot), and checks that were not
+       run are not all stated.
+     - minor
+     - Open for the supply row, which the specification states at 1.8 V and 27 C; the datasheet
+       states which checks were run.
+     - ``idd`` at tt
+
+Planted faults
+--------------
+
+Each fault is a patch that ``signoff run`` applies to a copy of the project, and each must turn
+a passing check into a failing one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - ``compensation_undersized``
+     - The input V-I converter's three large compensation capacitors drawn at 30 x 30 um
+       instead of 55 x 55 um.
+     - ``vi_in_pm``, row pm_vi_in
+   * - ``dummy_switch_oversized``
+     - The NMOS dummy of the memory cell's gate switch drawn at both switch units' width
+       (1.58 um) instead of one (0.79 um). The doubled residue gains about 550 nA of injection and
+       the stored residue 0.4 to 0.6 % of gain error at tt.
+     - ``model``, row dnl (1.14 LSB at tt against 0.5)
+   * - ``ref_unit_missing``
+     - One pass unit left out of the drawn reference array's plan.
+     - LVS of ``ref_array`` in its own configuration
+   * - ``bit_parity_from_count``
+     - The sequencer takes the bit's parity from the current count instead of the next one, so
+       in each bit one cell reads H twice and the other not at all.
+     - ``seq_tb``, row seq_bench

@@ -6,7 +6,9 @@ import sys
 import adc8_model as model
 from blocks import parameters_at_corner, print_parameters
 
-POINTS_PER_CODE = 64
+# With the noise draws, a code's count in the ramp scatters by about sqrt(points) / points;
+# at 64 points a code that scatter alone read 0.3 LSB of DNL, at 1024 it stays under 0.05.
+POINTS_PER_CODE = 1024
 SINE_SAMPLES = 4096
 SINE_CYCLES = 67
 SEED = 20261223
