@@ -1,5 +1,8 @@
 adc8 conversion aborted by reset
 
+* CLOCK
+.param period=250n
+
 .include $ROOT/benches/converter.inc
 
 * PARAMETERS

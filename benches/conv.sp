@@ -1,5 +1,8 @@
 adc8 staircase conversion at 100 kS/s
 
+* CLOCK
+.param period=250n
+
 .include $ROOT/benches/converter.inc
 
 * PARAMETERS
@@ -11,6 +14,7 @@ adc8 staircase conversion at 100 kS/s
 .param t_step={t_first-1u}
 .param t_stop={t_first+8*conversion-0.5u}
 .csparam t_stop={t_stop}
+.csparam period={period}
 
 * STIMULUS
 * Each step changes during cycle 9 of the conversion before it.
@@ -32,6 +36,6 @@ linearize
 set wr_singlescale
 set wr_vecnames
 wrdata conv.dat v(vin) v(vdd) v(start) v(done) v(sout) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-echo 8 > conv_steps.txt
+echo "8 $&period" > conv_steps.txt
 .endc
 .end

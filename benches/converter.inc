@@ -1,8 +1,10 @@
 * whole adc8 with its sequencer, reference, clock and reset, for conv and idd
-* The deck gives VIN at node insrc and its own control section.
+* The deck gives the clock period (period) before this file, VIN at node insrc and its own
+* control section.
 
 * TIMING
-.param period=250n
+* The first rising clock edge is at 125 ns and reset ends at 300 ns, so the first conversion
+* starts at 375 ns with a 250 ns and with a 125 ns clock. Another period needs new values here.
 .param conversion={40*period}
 .param t_release=300n
 .param t_first=375n
@@ -23,7 +25,7 @@ vsupply vdd 0 {vdd}
 rinput insrc vin 1k
 vreference refsrc 0 {vref_level}
 rreference refsrc vref 1k
-vclock clksrc 0 pulse(0 {vdd} 125n 2n 2n 123n {period})
+vclock clksrc 0 pulse(0 {vdd} 125n 2n 2n {period/2-2n} {period})
 rclock clksrc clk 50
 vreset rst_n 0 pwl(0 {vdd} 5n {vdd} 7n 0 {t_release} 0 {t_release+2n} {vdd})
 venable en 0 {vdd}

@@ -1,5 +1,8 @@
 adc8 enable taken low during a conversion
 
+* CLOCK
+.param period=250n
+
 .include $ROOT/benches/converter.inc
 
 * PARAMETERS

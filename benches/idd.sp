@@ -1,5 +1,8 @@
 adc8 supply current at mid-scale, 100 kS/s
 
+* CLOCK
+.param period=250n
+
 .include $ROOT/benches/converter.inc
 
 * PARAMETERS

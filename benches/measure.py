@@ -7,7 +7,8 @@ import sys
 
 LSB_V = 2.5e-3
 V_ZERO = 0.08
-PERIOD = 250e-9
+PERIOD = 250e-9  # clock period of the records that do not report their own
+PERIOD_RANGE = (10e-9, 10e-6)  # a reported period outside this is taken as garbled
 PHASES = 40
 BITS = 8
 SLOPE_TOLERANCE = 0.05  # fitted codes per LSB of input, beyond which the fit itself is bad
@@ -146,7 +147,7 @@ def staircase(inputs_lsb, codes, serial_ok, done_ok):
     return max(abs(error) for error in errors), bad, slope, offset
 
 
-def decode_conversions(table, steps, vdd):
+def decode_conversions(table, steps, vdd, period=PERIOD):
     """Read each conversion's input, parallel word, serial word and done pulse."""
     times = table["time"]
     threshold = 0.5 * vdd
@@ -156,37 +157,58 @@ def decode_conversions(table, steps, vdd):
     dones = rising_edges(times, table["v(done)"], threshold)
     results = []
     for start in starts[:steps]:
-        sample_time = start + 2.5 * PERIOD
+        sample_time = start + 2.5 * period
         vin = value_at(times, table["v(vin)"], sample_time)
-        done_time = start + 36 * PERIOD
-        done_ok = any(abs(edge - done_time) < 0.25 * PERIOD for edge in dones)
-        word_time = done_time + 0.5 * PERIOD
+        done_time = start + 36 * period
+        done_ok = any(abs(edge - done_time) < 0.25 * period for edge in dones)
+        word_time = done_time + 0.5 * period
         parallel = 0
         for bit in range(BITS - 1, -1, -1):
             level = value_at(times, table[f"v(dout{bit})"], word_time)
             parallel = (parallel << 1) | (level > threshold)
         serial = 0
         for k in range(1, BITS + 1):
-            when = start + (4 * k + 3.5) * PERIOD
+            when = start + (4 * k + 3.5) * period
             serial = (serial << 1) | (value_at(times, table["v(sout)"], when) > threshold)
         results.append((vin, parallel, serial, done_ok))
     return results
+
+
+def read_steps(path):
+    """Step count and clock period, as the staircase decks write them."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        text = handle.read().split()
+    if len(text) != 2:
+        raise MeasureError(f"{path}: expected a step count and a clock period")
+    steps = number(text[0], path)
+    if steps != int(steps) or steps < 1:
+        raise MeasureError(f"{path}: '{text[0]}' is not a step count")
+    period = number(text[1], path)
+    if not PERIOD_RANGE[0] <= period <= PERIOD_RANGE[1]:
+        raise MeasureError(f"{path}: clock period '{text[1]}' s is out of range")
+    return int(steps), period
+
+
+def check_spacing(table, steps, vdd, period):
+    """Back-to-back conversions must start one conversion apart at the reported period."""
+    starts = rising_edges(table["time"], table["v(start)"], 0.5 * vdd)[:steps]
+    for earlier, later in zip(starts, starts[1:]):
+        spacing = later - earlier
+        if abs(spacing - PHASES * period) > 0.25 * period:
+            raise MeasureError(f"conversions start {spacing * 1e6:.3f} us apart, "
+                               f"not {PHASES} periods of {period * 1e9:.1f} ns")
 
 
 def measure_conv(folder):
     columns = ["time", "v(vin)", "v(vdd)", "v(start)", "v(done)", "v(sout)"]
     columns += [f"v(dout{bit})" for bit in range(BITS)]
     table = read_table(os.path.join(folder, "conv.dat"), columns)
-    steps_path = os.path.join(folder, "conv_steps.txt")
-    if not os.path.exists(steps_path):
-        raise MeasureError(f"{steps_path}: no such file")
-    with open(steps_path) as handle:
-        text = handle.read().split()
-    if len(text) != 1:
-        raise MeasureError(f"{steps_path}: expected one step count")
-    steps = int(number(text[0], steps_path))
+    steps, period = read_steps(os.path.join(folder, "conv_steps.txt"))
     vdd = max(table["v(vdd)"])
-    conversions = decode_conversions(table, steps, vdd)
+    check_spacing(table, steps, vdd, period)
+    conversions = decode_conversions(table, steps, vdd, period)
     inputs = [(vin - V_ZERO) / LSB_V for vin, _, _, _ in conversions]
     codes = [parallel for _, parallel, _, _ in conversions]
     serial_ok = [serial == parallel for _, parallel, serial, _ in conversions]

@@ -1,5 +1,8 @@
 adc8 conversions out of range and the conversions after them
 
+* CLOCK
+.param period=250n
+
 .include $ROOT/benches/converter.inc
 
 * PARAMETERS

@@ -1,5 +1,8 @@
 adc8 wake-up: conversions back to back from a supply ramp
 
+* CLOCK
+.param period=250n
+
 .include $ROOT/benches/converter.inc
 
 * PARAMETERS

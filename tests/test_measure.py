@@ -10,45 +10,53 @@ import measure  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 PERIOD = measure.PERIOD
+FAST_PERIOD = 125e-9
 VDD = 1.8
 
 
 # SYNTHETIC CONVERTER RECORDS
 
-def conversion_record(codes, vins, serial_codes=None, skip_done=(), swap_edge=False):
-    """An ngspice-like record of back-to-back conversions, 25 ns a row."""
+def conversion_record(codes, vins, serial_codes=None, skip_done=(), swap_edge=False, period=PERIOD,
+                      input_after_sample=0.0):
+    """An ngspice-like record of back-to-back conversions, ten rows a clock period.
+
+    input_after_sample moves VIN by that many volts from cycle 0 P4 to the end of the
+    conversion, which only a measurement that reads VIN at the sample instant ignores.
+    """
     serial_codes = serial_codes or codes
     t0 = 375e-9
-    stop = t0 + len(codes) * 40 * PERIOD + 2 * PERIOD
+    stop = t0 + len(codes) * 40 * period + 2 * period
     columns = ["time", "v(vin)", "v(vdd)", "v(start)", "v(done)", "v(sout)"]
     columns += [f"v(dout{bit})" for bit in range(8)]
     rows = []
-    steps = int(stop / 25e-9)
+    row_time = period / 10
+    steps = int(stop / row_time)
     for index in range(steps):
-        time = index * 25e-9
-        k = max(0, min(len(codes) - 1, int((time - t0) // (40 * PERIOD))))
-        local = time - t0 - k * 40 * PERIOD
-        start = 0 <= local < PERIOD and time >= t0
-        done = 36 * PERIOD <= local < 37 * PERIOD and k not in skip_done
-        word = codes[k] if local >= 36 * PERIOD else (codes[k - 1] if k else 0)
-        bit_index = int((local - 7 * PERIOD) // (4 * PERIOD))
+        time = index * row_time
+        k = max(0, min(len(codes) - 1, int((time - t0) // (40 * period))))
+        local = time - t0 - k * 40 * period
+        start = 0 <= local < period and time >= t0
+        done = 36 * period <= local < 37 * period and k not in skip_done
+        word = codes[k] if local >= 36 * period else (codes[k - 1] if k else 0)
+        bit_index = int((local - 7 * period) // (4 * period))
         serial = 0
-        if 0 <= bit_index < 8 and local >= 7 * PERIOD:
+        if 0 <= bit_index < 8 and local >= 7 * period:
             serial = (serial_codes[k] >> (7 - bit_index)) & 1
-        rows.append([time, vins[k], VDD, VDD * start, VDD * done, VDD * serial]
+        vin = vins[k] + (input_after_sample if local >= 3 * period else 0.0)
+        rows.append([time, vin, VDD, VDD * start, VDD * done, VDD * serial]
                     + [VDD * ((word >> bit) & 1) for bit in range(8)])
         if swap_edge:
             rows[-1][3] = VDD - rows[-1][3]
     return columns, rows
 
 
-def write_record(folder, columns, rows, steps):
+def write_record(folder, columns, rows, steps, period=PERIOD):
     with open(os.path.join(folder, "conv.dat"), "w") as handle:
         handle.write(" ".join(columns) + "\n")
         for row in rows:
             handle.write(" ".join(f"{value:.9g}" for value in row) + "\n")
     with open(os.path.join(folder, "conv_steps.txt"), "w") as handle:
-        handle.write(f"{steps}\n")
+        handle.write(f"{steps} {period:.6g}\n")
 
 
 def ideal_staircase():
@@ -137,6 +145,84 @@ def test_inverted_start_pulse_is_not_a_pass(tmp_path, capsys):
     except measure.MeasureError:
         return
     assert figures(capsys)["bad_codes"] > 0
+
+
+# CLOCK PERIOD
+
+@pytest.mark.parametrize("period", [PERIOD, FAST_PERIOD])
+def test_ideal_staircase_at_either_period(tmp_path, capsys, period):
+    codes, vins = ideal_staircase()
+    columns, rows = conversion_record(codes, vins, period=period)
+    write_record(tmp_path, columns, rows, 8, period)
+    measure.measure_conv(str(tmp_path))
+    result = figures(capsys)
+    assert result["bad_codes"] == 0
+    assert result["max_err_lsb"] < 0.6
+    assert result["fit_slope"] == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("period", [PERIOD, FAST_PERIOD])
+def test_input_is_read_at_the_sample_instant(tmp_path, capsys, period):
+    codes, vins = ideal_staircase()
+    columns, rows = conversion_record(codes, vins, period=period, input_after_sample=0.025)
+    write_record(tmp_path, columns, rows, 8, period)
+    measure.measure_conv(str(tmp_path))
+    result = figures(capsys)
+    assert result["bad_codes"] == 0
+    assert result["fit_offset_lsb"] == pytest.approx(-0.5, abs=0.05)
+
+
+def test_one_code_two_off_at_the_fast_clock(tmp_path, capsys):
+    codes, vins = ideal_staircase()
+    codes[5] -= 2
+    columns, rows = conversion_record(codes, vins, period=FAST_PERIOD)
+    write_record(tmp_path, columns, rows, 8, FAST_PERIOD)
+    measure.measure_conv(str(tmp_path))
+    result = figures(capsys)
+    assert result["bad_codes"] == 1
+    assert 1.5 < result["max_err_lsb"] < 2.2
+
+
+def test_serial_word_is_read_at_the_fast_clock(tmp_path, capsys):
+    codes, vins = ideal_staircase()
+    serial = list(codes)
+    serial[2] ^= 0x80
+    columns, rows = conversion_record(codes, vins, serial_codes=serial, period=FAST_PERIOD)
+    write_record(tmp_path, columns, rows, 8, FAST_PERIOD)
+    measure.measure_conv(str(tmp_path))
+    assert figures(capsys)["bad_codes"] == 1
+
+
+@pytest.mark.parametrize("recorded, reported", [(FAST_PERIOD, PERIOD), (PERIOD, FAST_PERIOD)])
+def test_period_that_disagrees_with_the_record_fails(tmp_path, recorded, reported):
+    codes, vins = ideal_staircase()
+    columns, rows = conversion_record(codes, vins, period=recorded)
+    write_record(tmp_path, columns, rows, 8, reported)
+    with pytest.raises(measure.MeasureError, match="apart"):
+        measure.measure_conv(str(tmp_path))
+
+
+def test_reported_period_is_read():
+    steps, period = measure.read_steps(os.path.join(CASES, "measure_steps_fast.txt"))
+    assert steps == 8
+    assert period == pytest.approx(125e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("measure_steps_no_period.txt", "a step count and a clock period"),
+    ("measure_steps_garbled_period.txt", "not a number"),
+    ("measure_steps_period_in_ns.txt", "out of range"),
+    ("measure_steps_negative_period.txt", "out of range"),
+    ("measure_steps_infinite_period.txt", "not finite"),
+    ("measure_steps_fractional_count.txt", "not a step count"),
+])
+def test_missing_or_garbled_period_fails(tmp_path, case, message):
+    codes, vins = ideal_staircase()
+    columns, rows = conversion_record(codes, vins, period=FAST_PERIOD)
+    write_record(tmp_path, columns, rows, 8, FAST_PERIOD)
+    shutil.copy(os.path.join(CASES, case), tmp_path / "conv_steps.txt")
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.measure_conv(str(tmp_path))
 
 
 def test_truncated_staircase_fails():
