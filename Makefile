@@ -46,9 +46,12 @@ build/lvs/%.spice: xschem/%.sch xschem/%.sym
 # Compiled for ngspice's d_cosim, which loads it through Icarus's libvvp.
 rtl: build/rtl/adc8_seq.vvp
 
+# Any warning of either tool fails the build.
 build/rtl/adc8_seq.vvp: rtl/adc8_seq.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -o $@ $< 2>build/rtl/iverilog.log; status=$$?; cat build/rtl/iverilog.log; \
+	  test $$status -eq 0 && test ! -s build/rtl/iverilog.log
+	verilator --lint-only -Wall $<
 
 # LAYOUT
 # Each drawn block is one Magic script run in batch mode; the GDS stays under build/.
