@@ -11,6 +11,10 @@ adc8 doubling over the residue range, through the whole core
 * reads it back from H, so the bench needs no ideal current anywhere.
 .param t0=250n
 .param level=0 bit=1
+* Residues are taken in steps of stride eighths of I_ref. The row needs every eighth; the model's
+* fit runs the deck with a stride of 2.
+.param stride=1
+.csparam stride={stride}
 .param v_zero=0.08 v_span=0.64
 .param vin_level={v_zero+level*v_span}
 .csparam period={period}
@@ -52,57 +56,61 @@ echo "case,residue,measured,ideal" > dbl.csv
 foreach bit 1 0
   foreach step 0 1 2 3 4 5 6 7 8
     let level = $step/8
-    * With b = 0 the new residue 2r leaves the cell's range above r = I_ref/2.
+    * With b = 0 the new residue 2r leaves the cell's range above r = I_ref/2. Skipped steps
+    * are guarded, because ngspice's continue leaves a nested foreach altogether.
+    let skipped = $step - stride*floor($step/stride)
     if $bit = 0 & $step > 4
-      continue
+      let skipped = 1
     end
-    alterparam level = $&level
-    alterparam bit = $bit
-    reset
-    tran 0.5n $&t_stop 0 1n
-    let residue = sentinel
-    let doubled = sentinel
-    let stored = sentinel
-    let i_ref_run = sentinel
-    let t_from = t0 + 2*period + half - window
-    let t_to = t0 + 2*period + half
-    meas tran residue avg i(vammeter) from=$&t_from to=$&t_to
-    let t_from = t0 + 5*period + half - window
-    let t_to = t0 + 5*period + half
-    meas tran doubled avg i(vammeter) from=$&t_from to=$&t_to
-    let t_from = t0 + 8*period + half - window
-    let t_to = t0 + 8*period + half
-    meas tran stored avg i(vammeter) from=$&t_from to=$&t_to
-    let t_from = t0 + 9*period + half - window
-    let t_to = t0 + 9*period + half
-    meas tran i_ref_run avg i(vammeter) from=$&t_from to=$&t_to
-    if residue = sentinel | doubled = sentinel | stored = sentinel | i_ref_run = sentinel
-      let const.failed = 1
-      break
-    end
-    let const.i_ref_measured = i_ref_run
-    let doubled = i_ref_run - doubled
-    let stored = -stored
-    let twice = 2*residue
-    let remainder = twice - $bit*i_ref_run
-    if $bit = 1
-      echo "doubled,$&residue,$&doubled,$&twice" >> dbl.csv
-      echo "stored_b1,$&residue,$&stored,$&remainder" >> dbl.csv
-    else
-      echo "stored_b0,$&residue,$&stored,$&remainder" >> dbl.csv
-    end
-    foreach phase 0 1 3 4 6 7
-      let t_sample = t0 + $phase*period + half
-      let bus_sample = sentinel
-      meas tran bus_sample find v(bus) at=$&t_sample
-      if bus_sample = sentinel
+    if skipped = 0
+      alterparam level = $&level
+      alterparam bit = $bit
+      reset
+      tran 0.5n $&t_stop 0 1n
+      let residue = sentinel
+      let doubled = sentinel
+      let stored = sentinel
+      let i_ref_run = sentinel
+      let t_from = t0 + 2*period + half - window
+      let t_to = t0 + 2*period + half
+      meas tran residue avg i(vammeter) from=$&t_from to=$&t_to
+      let t_from = t0 + 5*period + half - window
+      let t_to = t0 + 5*period + half
+      meas tran doubled avg i(vammeter) from=$&t_from to=$&t_to
+      let t_from = t0 + 8*period + half - window
+      let t_to = t0 + 8*period + half
+      meas tran stored avg i(vammeter) from=$&t_from to=$&t_to
+      let t_from = t0 + 9*period + half - window
+      let t_to = t0 + 9*period + half
+      meas tran i_ref_run avg i(vammeter) from=$&t_from to=$&t_to
+      if residue = sentinel | doubled = sentinel | stored = sentinel | i_ref_run = sentinel
         let const.failed = 1
+        break
       end
-      if bus_sample < bus_low
-        let const.bus_low = bus_sample
+      let const.i_ref_measured = i_ref_run
+      let doubled = i_ref_run - doubled
+      let stored = -stored
+      let twice = 2*residue
+      let remainder = twice - $bit*i_ref_run
+      if $bit = 1
+        echo "doubled,$&residue,$&doubled,$&twice" >> dbl.csv
+        echo "stored_b1,$&residue,$&stored,$&remainder" >> dbl.csv
+      else
+        echo "stored_b0,$&residue,$&stored,$&remainder" >> dbl.csv
       end
-      if bus_sample > bus_high
-        let const.bus_high = bus_sample
+      foreach phase 0 1 3 4 6 7
+        let t_sample = t0 + $phase*period + half
+        let bus_sample = sentinel
+        meas tran bus_sample find v(bus) at=$&t_sample
+        if bus_sample = sentinel
+          let const.failed = 1
+        end
+        if bus_sample < bus_low
+          let const.bus_low = bus_sample
+        end
+        if bus_sample > bus_high
+          let const.bus_high = bus_sample
+        end
       end
     end
   end

@@ -13,13 +13,15 @@ from adc8_model import ModelError, Parameters
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# deck, files it writes that the fit reads
+# deck, files it writes that the fit reads, parameters set apart from the deck's own
+# The fit of the doubling needs five residues with b = 1 and three with b = 0, not nine and
+# five, which takes dbl's run time from 14 transients to 8.
 BLOCK_DECKS = {
-    "dbl": ("benches/dbl.sp", ["dbl.csv"]),
-    "fe": ("benches/fe.sp", []),
-    "droop": ("benches/droop.sp", []),
-    "cmp_ofs": ("benches/cmp_ofs.sp", []),
-    "noise": ("benches/noise.sp", []),
+    "dbl": ("benches/dbl.sp", ["dbl.csv"], {"stride": "2"}),
+    "fe": ("benches/fe.sp", [], {}),
+    "droop": ("benches/droop.sp", [], {}),
+    "cmp_ofs": ("benches/cmp_ofs.sp", [], {}),
+    "noise": ("benches/noise.sp", [], {}),
 }
 
 SPICEINIT = """set num_threads=1
@@ -51,10 +53,22 @@ def inline(path, seen=()):
     return out
 
 
-def write_deck(source, folder, header, netlist):
+def set_parameters(lines, parameters, source):
+    """Each named .param line of the deck, given another value."""
+    out = list(lines)
+    for name, value in parameters.items():
+        pattern = re.compile(rf"^\.param\s+{name}\s*=\s*\S+\s*$")
+        places = [index for index, line in enumerate(out) if pattern.match(line)]
+        if len(places) != 1:
+            raise ModelError(f"{source}: expected one line '.param {name}=...'")
+        out[places[0]] = f".param {name}={value}"
+    return out
+
+
+def write_deck(source, folder, header, netlist, parameters=None):
     """The deck as signoff runs it: title, the corner's header and cells, then the body."""
     os.makedirs(folder, exist_ok=True)
-    lines = inline(os.path.join(ROOT, source))
+    lines = set_parameters(inline(os.path.join(ROOT, source)), parameters or {}, source)
     body = [lines[0], f".include {header}", f".include {netlist}"] + lines[1:]
     path = os.path.join(folder, "run.sp")
     with open(path, "w") as handle:
@@ -64,8 +78,8 @@ def write_deck(source, folder, header, netlist):
     return path
 
 
-def run_deck(name, source, folder, header, netlist, outputs):
-    deck = write_deck(source, folder, header, netlist)
+def run_deck(name, source, folder, header, netlist, outputs, parameters=None):
+    deck = write_deck(source, folder, header, netlist, parameters)
     log = os.path.join(folder, "run.log")
     with open(log, "w") as handle:
         status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
@@ -109,9 +123,9 @@ def simulate(folder, names=tuple(BLOCK_DECKS), workers=2):
             raise ModelError(f"{path}: no such file")
 
     def one(name):
-        source, outputs = BLOCK_DECKS[name]
+        source, outputs, parameters = BLOCK_DECKS[name]
         where = os.path.join(folder, name)
-        return name, where, run_deck(name, source, where, header, netlist, outputs)
+        return name, where, run_deck(name, source, where, header, netlist, outputs, parameters)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(one, names))

@@ -274,3 +274,12 @@ def test_switch_level_core_flags_parked_read():
     core.apply(dict(levels, a_on=1, b_on=1, ref_on=1, cmp_on=1))
     core.apply(dict(levels, a_on=1, b_on=1, ref_on=1, cmp_on=1, cmp_strobe=1))
     assert core.errors
+
+
+def test_deck_parameter_is_set_once():
+    lines = ["title", ".param stride=1", ".param level=0 bit=1"]
+    assert blocks.set_parameters(lines, {"stride": "2"}, "deck")[1] == ".param stride=2"
+    with pytest.raises(model.ModelError):
+        blocks.set_parameters(lines, {"bit": "0"}, "deck")
+    with pytest.raises(model.ModelError):
+        blocks.set_parameters(lines + [".param stride=3"], {"stride": "2"}, "deck")
