@@ -27,6 +27,34 @@ conv took 877 s at ff_hot and 945 s at ss_cold, inside the 15 minute budget for 
 first conv run at tt used trapezoidal integration. Every later run uses gear, which the held
 currents need (see the note on trapezoidal ringing).
 
+## CI run, commit 6758816
+
+`.ci/run` in a clean clone of commit 6758816 with an empty HOME and CI=true, started 2026-12-23
+05:44 UTC on 8 cores, passed in 5454 s of wall time: the adc8 spec group took 4501 s, its faults
+885 s, and si_cell and ref_array about 40 s each. conv now runs the model's block decks beside
+the staircase, so it keeps two ngspice processes busy. The table gives the wall time of each
+bench's runs, from the creation of each run's deck (or header, for a command) to the last write
+of its log. Every bench took three to five times as long as in the run of commit c6982fa below,
+which had fewer processes but ran each run far faster.
+
+| bench | runs | sum over runs | longest run |
+|---|---|---|---|
+| cmp_ofs | 90 | 8062 s | 144 s |
+| dbl | 6 | 5860 s | 1102 s |
+| conv (with the model's block decks) | 3 | 5666 s | 1907 s |
+| fe | 30 | 5375 s | 251 s |
+| model | 3 | 2123 s | 735 s |
+| conv_fast | 1 | 1137 s | 1137 s |
+| cmp_t | 6 | 939 s | 187 s |
+| bias_up | 6 | 595 s | 125 s |
+| idd | 1 | 471 s | 471 s |
+| seq_flow | 1 | 237 s | 237 s |
+| bias_pm, vi_ref_pm, si_pm, seq_tb, vi_in_pm, cmp_pm | 37 | 393 s | 50 s |
+
+The model and conv_fast start last, because signoff takes the benches in the order of their
+rows, so they set the end of the spec group. Since commit 35696af the model's doubling deck runs
+8 transients instead of 14, and the planted circuit fault reruns the model at tt only.
+
 ## CI run, commit c6982fa
 
 `.ci/run` in a clean clone of commit c6982fa with an empty HOME and CI=true, started 2026-12-22

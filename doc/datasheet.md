@@ -98,7 +98,11 @@ gate switch closes with it. The gate switch opens at the falling edge, which is 
 
 The gate-switch controls are the one exception to registered outputs. Each is the AND of a
 rising-edge register and a falling-edge copy of it, which cannot glitch because the two change on
-opposite edges.
+opposite edges. The flow times that path with its own constraint: a maximum delay of 5 ns from
+each of the six registers to its output port (h_smp, a_smp, b_smp), counted from the clock edge
+at CLK, so both edges of every sample window are placed within 5 ns of their clock edges and the
+125 ns window keeps at least 119 ns for settling. The routed sequencer meets it with 2.47 ns of
+slack at the slow library corner and 3.97 ns at the fast one.
 
 ## Blocks
 
@@ -118,49 +122,169 @@ make each control's complement need ground.
 
 ## Performance
 
-Figures from `.ci/run` on commit 0cc1163 (2026-12-22, 22:12 UTC). Every converter figure comes
-from the transistors with the reference array extracted from its layout (capacitance only) and
-the other blocks as schematics with estimated wire loads; no figure comes from the behavioural
-model yet. The drawn memory cell is signed off on its own (DRC, LVS, pm_si) but not yet used in
-the converter rows, because its stored residue reads +0.20 to +0.32 % at tt and ff_hot.
+Every figure below comes from `.ci/run` in a clean clone of commit 6758816, started 2026-12-23
+at 05:44 UTC with an empty HOME, unless the row names another run. The converter rows come from
+the transistors with the reference array extracted from its layout (capacitance only) and the
+other blocks as schematics with estimated wire loads. The drawn memory cell is signed off on its
+own (DRC, LVS, pm_si) but is not yet used in the converter rows, because its stored residue
+reads +0.20 to +0.32 % at tt and ff_hot; the specification asks for those rows on the extracted
+core, so they stay open in `signoff/pending`. The model's figures use parameters from block
+simulations at the same corner, run inside that bench.
 
-| figure | limit | typical (tt) | worst over corners | source |
+| figure | limit | typical (tt) | worst, where | source |
 |---|---|---|---|---|
-| staircase error, offset and gain removed | 1 LSB | 0.0 LSB | 0.0 LSB (every corner) | schematic, extracted ref_array |
-| doubled residue, local gain error | 0.15 % | -0.009 / -0.017 % (-40 / 125 C) | -0.042 % (ss_cold, -40 C) | same |
-| stored residue, local gain error, b = 0 | 0.15 % | -0.020 / -0.032 % | -0.085 % (ss_cold, -40 C) | same |
-| stored residue, local gain error, b = 1 | 0.15 % | -0.046 / -0.086 % | -0.119 % (ss_cold, 125 C) | same |
-| comparator offset, mean +- 3 sigma | 50 nA | -17.2 to +28.3 nA | -22.0 nA (ss_cold), +32.2 nA (ff_hot) | same, 30 samples a corner |
-| comparator decision time, 50 nA | 150 ns | 126.6 / 126.8 ns | 127.1 ns (ss_cold, 125 C) | same |
-| input offset with the comparator's threshold, mean +- 3 sigma | 2 LSB | -1.27 to +1.19 LSB | tt only | same, 30 samples |
-| gain error, mean +- 3 sigma | 1.5 % | -1.00 to +0.91 % | tt only | same, 30 samples |
-| supply current, mid-scale, 100 kS/s | 450 uA | 356 uA | tt only | same |
-| bias start-up, whole core | 10 us | 6.5 / 7.3 us | 8.26 us (ss_cold, -40 C) | schematic |
-| wake-up, first correct conversion | | 9.88 us | 9.88 us at every corner | schematic cells, extracted ref_array (`wake` on commit 0cc1163, outside CI) |
-| input loop phase margin | 55 deg | 58.9 deg (125 C, 0.72 V) | 57.0 deg (ff_hot, 125 C, 0.72 V) | schematic |
-| reference loop phase margin | 55 deg | 67.7 deg (125 C) | 67.4 deg (ss_cold, 125 C) | extracted ref_array |
-| memory cell sampling loop phase margin | 45 deg | 74.6 deg (-40 C) | 54.2 deg schematic, 55.0 deg drawn (ss_cold, -40 C) | both |
-| comparator input loop phase margin | 45 deg | 95.3 deg (-40 C) | 89.0 deg (ss_cold, -40 C) | schematic |
-| bias line driver phase margin (own row) | 45 deg | 85.1 / 83.2 deg (-40 / 125 C) | 82.2 deg (ff_hot, 125 C) | schematic |
-| droop over 750 ns (copy) and 500 ns (holder), worst input | | -4.3 / -2.0 nA | +4.1 / +2.3 nA (ff_hot) | schematic, extracted ref_array |
+| wrong codes, 8-step staircase, every corner | 0 | 0 | 0, every corner | schematic, extracted ref_array |
+| staircase error, offset and gain removed | 1 LSB | 0.0 LSB | 0.0 LSB, every corner | same |
+| model against transistors on the staircase | 1 LSB | 0 | 0, every corner | model and same |
+| doubling, worst local gain error | 0.15 % | 0.046 / 0.086 % (-40 / 125 C) | 0.119 %, ss_cold 125 C | same |
+| stored residue, b = 0 (own row) | +-0.15 % | -0.020 / -0.032 % | -0.085 %, ss_cold -40 C | same |
+| stored residue, b = 1 (own row) | +-0.15 % | -0.046 / -0.086 % | -0.119 %, ss_cold 125 C | same |
+| comparator offset, mean +- 3 sigma, 30 samples | +-50 nA | -17.2 to +28.3 nA | -22.0 nA ss_cold, +32.2 nA ff_hot | same |
+| comparator decision time, 50 nA | 150 ns | 126.6 / 126.8 ns | 127.1 ns, ss_cold 125 C | same |
+| input offset with the comparator's threshold, 30 samples | +-2 LSB | -1.27 to +1.19 LSB | tt only | same |
+| gain error, mean +- 3 sigma, 30 samples | +-1.5 % | -1.00 to +0.91 % | tt only | same |
+| DNL | 0.5 LSB | 0.085 LSB | 0.177 LSB, ff_hot | model |
+| INL, end point | 1 LSB | 0.088 LSB | 0.169 LSB, ff_hot | model |
+| missing codes, 1 to 254 | 0 | 0 | 0, every corner | model |
+| SNDR (stretch) | 47 dB | 41.1 dB | 40.2 dB, ss_cold, missed | model |
+| staircase at 200 kS/s (stretch) | 1 LSB | 0.0008 LSB | tt only | schematic, extracted ref_array |
+| supply current, mid-scale, 100 kS/s | 450 uA | 356 uA | tt only | schematic, extracted ref_array |
+| bias start-up, whole core | 10 us | 6.5 / 7.3 us | 8.26 us, ss_cold -40 C | schematic |
+| bias start-up, forced and slow ramp (own rows) | 10 us | 3.4 / 7.3 us, 0 us | 7.79 us, ss_cold 125 C | schematic |
+| wake-up, first correct conversion | | 9.88 us | 9.88 us at every corner | `wake` on commit 0cc1163, outside CI |
+| input loop phase margin | 55 deg | 58.9 deg (125 C, 0.72 V) | 57.0 deg, ff_hot 125 C 0.72 V | schematic |
+| reference loop phase margin | 55 deg | 67.7 deg (125 C) | 67.4 deg, ss_cold 125 C | extracted ref_array |
+| memory cell sampling loop phase margin | 45 deg | 74.7 deg (-40 C) | 54.2 deg schematic, ss_cold -40 C; 55.0 deg drawn (si_cell's own run) | both |
+| comparator input loop phase margin | 45 deg | 95.3 deg (-40 C) | 89.0 deg, ss_cold -40 C | schematic |
+| bias line driver phase margin (own row) | 45 deg | 85.1 / 83.2 deg | 82.2 deg, ff_hot 125 C | schematic |
+| sequencer bench failures | 0 | 0 | | RTL in Icarus with the model |
+| sequencer setup and hold slack, 5 % derate | 0 ns | | 2.471 ns setup, 0.213 ns hold, over slow and fast | routed sky130_fd_sc_hd |
+| sequencer routing violations | 0 | | 0 | routed sky130_fd_sc_hd |
 
-The droop deck has no row, so `signoff run` does not run it. Its figures come from
-`signoff sim` of the droop deck on the netlists of commit 0cc1163 (series switch in si_cell).
+The staircase puts every step at a code centre, so its figure reads 0 for any transition error
+under 0.5 LSB and resolves nothing finer; the model's DNL and INL are the linearity figures. The
+model's rows above come from the CI run, in which the model fitted the doubling on all nine
+residues. Since commit 35696af it fits every other one, which moved DNL from 0.0850 to 0.0869
+LSB at tt, from 0.1508 to 0.1518 at ss_cold and from 0.1769 to 0.1848 at ff_hot, INL by at most
+0.003 LSB and SNDR by at most 0.01 dB (`signoff sim signoff/adc8.toml model` at each corner on
+that commit).
+
+## Behavioural model
+
+`model/adc8_model.py` converts an input bit by bit with the equations below, in currents, and
+takes every parameter from block simulations at the same corner. The `model` bench runs those
+decks through signoff's corner header and netlist, two at a time on one thread each, fits the
+parameters, and then converts a ramp of 1024 points a code (the range and 16 LSB past each end)
+and a coherent sine of 67 cycles in 4096 samples at 99.5 % of full scale. `conv` runs the same
+decks beside the staircase, so the model's codes on the staircase come from parameters of the
+same run. Nothing is cached between benches.
+
+With x the input in LSB above 0.08 V and I_ref the reference current:
+
+- front end: r0 = (I_ref/256)(1 + g_fe)(x + o_fe);
+- copies: A + B = 2r(1 + g_AB) + q_AB + k_AB (2r/I_ref)^2 - d_H;
+- decision: b = 1 when I_ref - (A + B) lies below the comparator's threshold theta, so a
+  positive theta makes ones more likely (CMP is high when the current into the comparator is
+  below its threshold, as in `cmp_ofs`);
+- next residue: r' = (2r - b I_ref)(1 + g_b) + q_b - d_H.
+
+g_AB, q_AB and k_AB are fitted to the doubled residue of `dbl`, and g_b and q_b to its stored
+residue for b = 0 and b = 1, after the read-back copy's own error (half the doubled one) is taken
+out. The offsets are the charge that the gate switches leave on the held gates, and the gains
+the part of it that follows g_m, together with output conductance. `dbl` holds the copies for
+the converter's own times (750 ns for the first), so their droop is inside the fit. It holds H
+250 ns longer before each of its two reads than the converter does, so d_H, the holder's droop
+over 500 ns from `droop`, takes that back out. theta is the mean of `cmp_ofs`'s thresholds after
+a previous residue of 0 and of I_ref. DNL is each code's width in the ramp against the end-point
+step, INL each transition against the end-point line, and SNDR the signal bin against every
+other bin but DC.
+
+### Noise estimate
+
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise is
+an estimate. The `noise` deck sets the core in the static state of each sampling phase at
+mid-scale, integrates the `.noise` output at the sampling cell's memory gate from 100 Hz to
+10 GHz, and multiplies it by the memory devices' g_m; the comparator's figure is its
+preamplifier's output noise referred to the bus by the stage's transresistance. The model adds
+each as a seeded Gaussian draw to every sample of that kind: the input sample and the pedestal
+sample once a conversion, two copies and one hold sample a bit, and the comparator's at each
+decision. The estimate is about twice kT/C on the memory gate times g_m, because the sampling
+loop also integrates the memory devices' channel noise, the J units and the input converter;
+it misses the stretch SNDR row (see the note on the sampled noise).
+
+### Fitted parameters
+
+From the `model` runs of the CI run of commit 6758816.
+
+| parameter | unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| I_ref | uA | 25.6 | 23.2 | 28.3 |
+| front-end offset o_fe | LSB | 0.156 | 0.203 | 0.166 |
+| front-end gain error g_fe | % | -0.060 | -0.186 | -0.072 |
+| doubled residue offset q_AB | nA | 17.6 | 20.5 | 12.4 |
+| doubled residue gain error g_AB | % | -0.002 | -0.039 | -0.004 |
+| doubled residue bow k_AB | nA | -0.139 | 0.729 | -0.323 |
+| stored residue offset q_0 | nA | 7.944 | 6.751 | 1.398 |
+| stored residue gain error g_0 | % | -0.007 | -0.046 | -0.010 |
+| stored residue offset q_1 | nA | 6.130 | 0.817 | -2.412 |
+| stored residue gain error g_1 | % | -0.031 | -0.063 | -0.039 |
+| first copy's droop over 750 ns (in the fit) | nA | -4.310 | -1.520 | 4.100 |
+| holder's droop over 500 ns | nA | -1.980 | -1.230 | 2.300 |
+| comparator threshold theta | nA | 6.830 | 2.709 | 15.0 |
+| noise, input sample | nA rms | 38.8 | 37.9 | 39.2 |
+| noise, pedestal sample | nA rms | 41.7 | 42.6 | 43.2 |
+| noise, copy of H | nA rms | 47.0 | 44.0 | 48.0 |
+| noise, hold sample | nA rms | 57.4 | 62.0 | 58.6 |
+| noise, comparator | nA rms | 29.9 | 29.1 | 32.5 |
+
+## Sequencer
+
+The sequencer's testbench (`tests/seq/`) runs the RTL in Icarus under cocotb with the model's
+switch-level core as the analog part. It converts 360 inputs with ideal and non-ideal
+parameters and checks every code against the model's equations, the serial word, DONE, START and
+SAMPLE, the non-overlap of the bus switches and the A and B order at every clock edge. A reset
+test drives RST_N low at twelve points of a conversion and fails on any unknown or
+high-impedance output. The RTL compiles with no warning in Icarus and passes `verilator
+--lint-only -Wall`.
+
+`flow/run.sh` takes the sequencer through the stock OpenROAD flow on sky130_fd_sc_hd at the
+slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) library corners with a 5 % derate, early
+and late, on cells and nets. It routes 240 instances (41 flip-flops, 2,245 um2 of cells) on a
+78.25 x 78.25 um die with no violation in about 2 minutes on 2 cores.
 
 ## Testbenches
 
 | bench | drives | measures | fixtures left, and why |
 |---|---|---|---|
-| conv, idd, wake | whole adc8 with its sequencer from VIN, VREF and CLK through real source impedances | codes, supply current, wake-up time | none |
+| conv, idd, wake | whole adc8 with its sequencer from VIN, VREF and CLK through real source impedances | codes, supply current, wake-up time; conv also runs the model's block decks and compares the model's codes | none |
+| conv_fast | the same at an 8 MHz clock | codes at 200 kS/s | none |
 | dbl, droop | whole core, phase by phase; the residue comes from the real front end and is read back from H, and the reference is steered as the sequencer steers it | doubled and stored residues, droop | a kit transmission gate into a source at the comparator's trip point reads the bus current, because the comparator in reset takes only about 15 uA against up to 2 I_ref |
 | fe | whole core from VIN, then ten compare cycles | first residue against I_ref, comparator threshold, offset and gain | the same meter; a residue fixture (B-source) sets I_ref/2 and the test currents in the compare cycles, because the threshold is defined against a known input current |
 | cmp_ofs, cmp_t | bias, reference loop, park, A, B and the comparator | threshold and decision time after real P2 to P3 transitions | a residue fixture scaled from a replica res_high_po sets the previous residue and the test current, as the rows define them against known currents |
-| si_pm | bias, reference loop, park and three cells | sampling loop gain | the loop is broken at the gate by a kit transmission gate, and a fixture sets the residue |
-| vi_in_pm, vi_ref_pm, cmp_pm | each loop with its real load | loop gain | the loop is broken for the AC injection |
+| noise | whole core in the static state of each sampling phase | `.noise` at the sampling gate and at the comparator's preamplifier | each held gate is tied to the voltage it sampled through a noiseless 1 MOhm controlled source, because a held gate has no DC path; a 0 A AC source on BUS is the analysis's input |
+| model | the block decks above at the corner | fitted parameters, DNL, INL, missing codes, SNDR | those of its decks |
+| si_pm | bias, reference loop, park and three cells | sampling loop gain | the loop is broken at the gate by a kit transmission gate, and a fixture sets the residue; A's and B's gates are tied to H's by 1 GH inductors |
+| vi_in_pm, vi_ref_pm, cmp_pm | each loop with its load | loop gain | the loop is broken for the AC injection; `vi_in_pm` holds BUS and VPARK at 0.8 V and `cmp_pm` takes an ideal 5 uA bias and ideal capacitors for the cells, which the review lists as open (R4-5) |
 | bias_pm | the bias block's line driver with the whole core on VBPC | loop gain | the loop is broken at the shunt drains, on a copy of the bias leaf that the Makefile writes with those drains on a port of their own |
-| bias_up | whole core, controls idle | start-up from three dead states | unit-gain E-sources copy the supply and the bias lines to probe nodes for the measures only; nothing stands in for a block |
+| bias_up | whole core, controls idle | start-up from three dead states | unit-gain E-sources copy the supply and the bias lines to probe nodes for the measures only, and ideal switches force the dead states |
+| seq_tb | the sequencer's RTL in Icarus | bench and reset-test failures | the model's switch-level core stands for the analog part |
+| seq_flow | the stock OpenROAD flow | setup and hold slack, routing violations | none |
 
-![Staircase at tt](staircase_tt.png)
+In conv, idd and wake the sequencer drives the leaves' own input inverters through XSPICE
+bridges whose high level is the final supply, which the review lists as open (R4-6).
 
-The staircase plot is from the `conv` run at tt of 2026-12-21, before the changes of this
-revision; `doc/plot_conv.py` redraws it from a run folder where matplotlib is installed.
+## Plots
+
+Each plot is drawn by a committed script from the CI run of commit 6758816 (`doc/plot_model.py`
+and `doc/plot_conv.py`, with matplotlib); the layouts by `doc/plot_layout.py` from the drawn
+blocks of commit 0cc1163.
+
+![Model DNL and INL at ff_hot](model_linearity_ff_hot.png)
+
+![Model spectrum at ss_cold](model_spectrum_ss_cold.png)
+
+![Staircase at tt, schematic cells and extracted ref_array](staircase_tt.png)
+
+![si_cell layout](layout_si_cell.png)
+
+![ref_array layout](layout_ref_array.png)

@@ -1,9 +1,9 @@
 # Sampled noise twice the kT/C estimate, SNDR short of the stretch row
 
-The first `.noise` estimates of the sampling configurations (`signoff sim signoff/adc8.toml
-noise`, commit d457f81) put 39 to 62 nA rms on every stored current, about 0.4 to 0.6 LSB a
-sample. With those draws the model gives 40 to 42 dB of SNDR (stretch row sndr, at least 47 dB)
-and about 0.7 LSB rms of input-referred noise, against the plan's 0.2 LSB. DNL, INL and missing
+The first `.noise` estimates of the sampling configurations (the `noise` deck inside the `model`
+bench, CI run of commit 6758816) put 38 to 62 nA rms on every stored current, about 0.4 to 0.6
+LSB a sample. With those draws the model gives 40.2 to 41.6 dB of SNDR (stretch row sndr, at
+least 47 dB), which is about 0.7 LSB rms of input-referred noise, against the plan's 0.2 LSB. DNL, INL and missing
 codes still meet their rows at every corner.
 
 ## Cause
@@ -33,4 +33,4 @@ revision of the cell.
 | H from A + B - I_ref, nA rms | 57.4 | 62.0 | 58.6 |
 | comparator, input-referred, nA rms | 29.9 | 29.1 | 32.5 |
 | kT/C on the memory gate times g_m, nA rms | 19.3 | 18.9 | 18.5 |
-| model SNDR, dB (limit 47) | 42.2 | 40.3 | 41.7 |
+| model SNDR, dB (limit 47) | 41.1 | 40.2 | 41.6 |
