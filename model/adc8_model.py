@@ -1,9 +1,4 @@
-"""Behavioural model of the adc8 cyclic current-mode converter.
-
-Currents are in amperes and inputs in volts. A residue r is the signal part of a cell's current,
-so the ideal conversion is r0 = I_ref (VIN - V_ZERO) / V_SPAN, then each bit
-b = [2 r > I_ref] and r' = 2 r - b I_ref.
-"""
+"""Behavioural model of the adc8 cyclic current-mode converter, in currents."""
 
 import json
 import math
@@ -45,7 +40,7 @@ class Parameters:
     stored_b0_gain_err_pct: float = 0.0
     stored_b1_inj_na: float = 0.0
     stored_b1_gain_err_pct: float = 0.0
-    droop_copy_na: float = 0.0  # first copy parked for 750 ns, positive: returns less
+    droop_copy_na: float = 0.0  # first copy over 750 ns, inside the doubling fit
     droop_hold_na: float = 0.0  # holder over 500 ns, positive: returns less
     cmp_offset_na: float = 0.0  # threshold of the current into the comparator
     noise_sample_in_na: float = 0.0  # A takes I_in
@@ -96,11 +91,10 @@ class Parameters:
 class Converter:
     """One conversion per call, bit by bit, with seeded noise draws per sample."""
 
-    def __init__(self, parameters, seed=1, noise=True, comparator_sign=1):
+    def __init__(self, parameters, seed=1, noise=True):
         self.p = parameters
         self.rng = np.random.default_rng(seed)
         self.noise = noise
-        self.comparator_sign = comparator_sign  # -1 plants a swapped comparator in tests
 
     def draw(self, sigma_na, size):
         if not self.noise or sigma_na == 0:
@@ -126,11 +120,10 @@ class Converter:
     def hold_droop_correction(self):
         return 2 * self.p.droop_hold_na * 1e-9 * EXTRA_HOLD_BENCH / DROOP_WINDOW
 
-    # b = 1 when the cells sink more than I_ref by more than the comparator's threshold
+    # b = 1 when the current into the comparator, I_ref - (A + B), lies below its threshold
     def decide(self, i_ab, noise):
         into_comparator = self.p.i_ref - i_ab + noise
-        below = into_comparator < self.p.cmp_offset_na * 1e-9
-        return below if self.comparator_sign > 0 else ~below
+        return into_comparator < self.p.cmp_offset_na * 1e-9
 
     # r' = 2r - b I_ref + inj_b + gain_b (2r - b I_ref)
     def stored(self, r, bit):

@@ -13,8 +13,15 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 POINTS = 32
 
 
-def ramp_figures(parameters, **options):
-    converter = model.Converter(parameters, noise=False, **options)
+class SwappedComparator(model.Converter):
+    """The comparator's output taken with the wrong sign."""
+
+    def decide(self, i_ab, noise):
+        return ~super().decide(i_ab, noise)
+
+
+def ramp_figures(parameters, converter_class=model.Converter):
+    converter = converter_class(parameters, noise=False)
     return model.linearity(converter.convert(model.ramp(POINTS)), POINTS)
 
 
@@ -100,12 +107,11 @@ def test_comparator_offset_moves_the_msb_transition(offset_na, x, before, after)
 
 def test_swapped_comparator_fails():
     with pytest.raises(model.ModelError):
-        ramp_figures(model.Parameters(), comparator_sign=-1)
+        ramp_figures(model.Parameters(), SwappedComparator)
 
 
 def test_swapped_comparator_fails_with_offset():
-    converter = model.Converter(model.Parameters(cmp_offset_na=300.0), noise=False,
-                                comparator_sign=-1)
+    converter = SwappedComparator(model.Parameters(cmp_offset_na=300.0), noise=False)
     codes = converter.convert(model.ramp(POINTS))
     try:
         figures = model.linearity(codes, POINTS)
