@@ -355,7 +355,9 @@ a passing check into a failing one.
      - The NMOS dummy of the memory cell's gate switch drawn at both switch units' width
        (1.58 um) instead of one (0.79 um). The doubled residue gains about 550 nA of injection and
        the stored residue 0.4 to 0.6 % of gain error at tt.
-     - ``model``, row dnl (1.14 LSB at tt against 0.5)
+     - ``model``, own row dnl_tt: 1.18 LSB at tt against 0.5 (``signoff sim`` on a patched copy
+       of commit 35696af); 0.67 to 1.15 LSB over the three corners in the CI run of 6758816,
+       where it was still aimed at the row dnl
    * - ``ref_unit_missing``
      - One pass unit left out of the drawn reference array's plan.
      - LVS of ``ref_array`` in its own configuration
