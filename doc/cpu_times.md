@@ -36,7 +36,7 @@ the staircase, so it keeps two ngspice processes busy. The table gives the wall 
 bench's runs, from the creation of each run's deck (or header, for a command) to the last write
 of its log. Every bench took three to five times as long as in the run of commit c6982fa below,
 which had fewer processes but ran each run far faster. The machine itself slowed during the
-day: `signoff sim signoff/adc8.toml droop --corner tt` took 19 s of wall time at 04:25 UTC and
+day: `signoff sim signoff/adc8.toml droop --corner tt` took 19 s of wall time at about 04:20 UTC and
 43 s at 07:20 UTC, each with at most two other simulations running.
 
 | bench | runs | sum over runs | longest run |
