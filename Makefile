@@ -16,7 +16,7 @@ DRAWN := si_cell ref_array
 
 all: netlist rtl layout
 
-netlist: $(SIM_NETLISTS) $(LVS_NETLISTS) build/sim/bias_open.spice
+netlist: $(SIM_NETLISTS) $(LVS_NETLISTS) build/sim/bias_open.spice build/sim/comp_open.spice
 
 # xschem leaves the top subcircuit commented in a simulation netlist, so the
 # wrapper lines are restored after netlisting.
@@ -33,6 +33,16 @@ build/sim/bias_open.spice: build/sim/bias.spice
 	  -e 's/^\(XMN10[A-D]\) VBPC /\1 SINK /' -e 's/^\.ends$$/.ends bias_open/' $< > $@
 	test $$(grep -c '^XMN10[A-D] SINK ' $@) -eq 4
 	grep -q '^\.subckt bias_open ' $@
+
+# comp with its input stage's trip node split for cmp_pm's loop-gain bench: YD is MA's drain
+# with the four load devices and CY, and Y keeps all that it drives (RF, CF, the followers'
+# and the preamplifier's gates, the reset switches).
+build/sim/comp_open.spice: build/sim/comp.spice
+	sed -e 's/^\.subckt comp VDD VSS IN ON RST STROBE OUT VBN$$/.subckt comp_open VDD VSS IN ON RST STROBE OUT VBN YD Y/' \
+	  -e 's/^\(XMS[1-4]\|XMA\|CY\) Y /\1 YD /' -e 's/^\.ends$$/.ends comp_open/' $< > $@
+	test $$(grep -c '^\(XMS[1-4]\|XMA\|CY\) YD ' $@) -eq 6
+	test $$(grep -c 'YD' $@) -eq 7
+	grep -q '^\.subckt comp_open ' $@
 
 build/lvs/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/lvs/$* $(HOME)/.xschem
