@@ -298,8 +298,9 @@ each are listed after the table.
      - ``cmp_pm`` injects between BUS and the comparator's pin, so the input stage's own loop is
        never opened. Broken at MA's gate, it has 35.5 deg at ff_hot, 125 C and -5 uA of input.
      - serious
-     - Open.
-     - none yet
+     - Fixed: ``cmp_pm`` opens the loop at Y over +-I_ref; RIN (6 kOhm) isolates the bus
+       capacitance; worst 56.5 deg, ff_hot -40 C, +1 uA (note on the follower loop).
+     - ``cmp_pm``
    * - R4-4
      - The OTAs' folding sinks, the bias block's MN1 and the comparator's tail leave saturation
        at ss_cold (-40 C, 1.7 V) and at ff_hot (125 C, 1.9 V).
@@ -307,8 +308,8 @@ each are listed after the table.
      - Open.
      - none yet
    * - R4-5
-     - Loop benches hold neighbours ideal: BUS and VPARK at 0.8 V in ``vi_in_pm``, an ideal bias
-       current in ``cmp_pm``, inductor ties in ``si_pm``, ideal switches in ``bias_up``.
+     - Loop benches hold neighbours ideal: BUS and VPARK at 0.8 V in ``vi_in_pm``, capacitors for
+       the bus in ``cmp_pm``, inductor ties in ``si_pm``, ideal switches in ``bias_up``.
      - moderate
      - Open; each fixture is named in the datasheet's bench table.
      - none yet

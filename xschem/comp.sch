@@ -92,7 +92,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 290 0 0 {name=l38 lab=IN}
 C {devices/lab_pin.sym} 1740 320 0 0 {name=l39 lab=ON}
-C {devices/lab_pin.sym} 1780 350 0 0 {name=l40 lab=X}
+C {devices/lab_pin.sym} 1780 350 0 0 {name=l40 lab=XS}
 C {devices/lab_pin.sym} 1780 320 0 0 {name=l41 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=MIP L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -100,7 +100,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 550 0 0 {name=l42 lab=IN}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l43 lab=ONB}
-C {devices/lab_pin.sym} 20 490 0 0 {name=l44 lab=X}
+C {devices/lab_pin.sym} 20 490 0 0 {name=l44 lab=XS}
 C {devices/lab_pin.sym} 20 520 0 0 {name=l45 lab=VDD}
 T {reset short, minimum size} 160 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 220 520 0 0 {name=MRN L=0.15 W=0.42 nf=1 mult=1
@@ -128,6 +128,11 @@ C {devices/lab_pin.sym} 680 550 0 0 {name=l204 lab=Y}
 C {devices/lab_pin.sym} 640 520 0 0 {name=l205 lab=VBPL}
 C {devices/lab_pin.sym} 680 490 0 0 {name=l206 lab=VDD}
 C {devices/lab_pin.sym} 680 520 0 0 {name=l207 lab=VDD}
+T {6 kOhm: bus capacitance off the loop} 820 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 880 520 0 0 {name=RIN W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 880 490 0 0 {name=l208 lab=XS}
+C {devices/lab_pin.sym} 880 550 0 0 {name=l209 lab=X}
+C {devices/lab_pin.sym} 860 520 0 0 {name=l210 lab=VSS}
 T {PREAMPLIFIER} -300 780 0 0 0.4 0.4 {}
 T {two n-units, 10 uA} -60 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 840 0 0 {name=MT1 L=2 W=2 nf=1 mult=1

@@ -46,7 +46,7 @@ simulations at the same corner. Margin is the distance to the limit as a share o
 | pm_vi_in | 55 deg | 57.0 deg | ff_hot, 125 C, 0.72 V | 4 % | schematic | met |
 | pm_vi_ref | 55 deg | 67.4 deg | ss_cold, 125 C | 23 % | extracted ref_array | met |
 | pm_si | 45 deg | 54.2 deg (55.0 on the drawn cell alone) | ss_cold, -40 C | 20 % | schematic (drawn) | met |
-| pm_comp | 45 deg | 89.0 deg | ss_cold, -40 C | 98 % | schematic | met |
+| pm_comp | 45 deg | 56.5 deg | ff_hot, -40 C, +1 uA in the input, 0.25 pF of bus (`signoff sim` at each corner on the comparator with RIN, not from the CI run above) | 26 % | schematic | met |
 | startup (bias_up.t_us) | 10 us | 8.26 us | ss_cold, -40 C | 17 % | whole core, schematic | met |
 | dnl (model.dnl_lsb) | 0.5 LSB | 0.177 LSB | ff_hot | 65 % | model | met |
 | inl (model.inl_lsb) | 1 LSB | 0.169 LSB | ff_hot | 83 % | model | met |

@@ -13,7 +13,7 @@ temperatures run the deck once for each end, and the time covers both.
 | cmp_ofs | 36 s | one mismatch sample, 7 to 12 transients; the row runs 30 samples at three corners |
 | cmp_t | 100 s | -40 and 125 C |
 | si_pm | 7.5 s | -40 and 125 C |
-| cmp_pm | 3.0 s | -40 and 125 C |
+| cmp_pm | 11.4 s | -40 and 125 C, 26 AC analyses each (3.0 s before the bench opened the input stage's loop) |
 | vi_in_pm | 9.2 s | 0.08 and 0.72 V at -40 and 125 C |
 | vi_ref_pm | 8.0 s | -40 and 125 C |
 | bias_up | 22 s | three starts at -40 and 125 C |

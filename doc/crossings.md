@@ -51,8 +51,8 @@ the drawn blocks and signoff's own start.
 | vi_ref | vi_ref_pm | ff_hot_low_vdd | 68.6 deg | at least 55 deg (pm_vi_ref) | met | 13.6 s |
 | si_cell | si_pm | ss_cold_res_low | 58.5 deg | at least 45 deg (pm_si) | met | 28.6 s |
 | si_cell | si_pm | ff_hot_low_vdd | 82.1 deg | at least 45 deg (pm_si) | met | 12.5 s |
-| comp | cmp_pm | ss_cold_res_low | 87.7 deg | at least 45 deg (pm_comp) | met | 1.9 s |
-| comp | cmp_pm | ff_hot_low_vdd | 97.9 deg | at least 45 deg (pm_comp) | met | 1.8 s |
+| comp | cmp_pm | ss_cold_res_low | 72.0 deg (see below) | at least 45 deg (pm_comp) | met | 7.7 s |
+| comp | cmp_pm | ff_hot_low_vdd | 63.4 deg (see below) | at least 45 deg (pm_comp) | met | 5.9 s |
 | comp | cmp_t | ss_cold_res_low | 127.0 ns | at most 150 ns (comp_time) | met | 343 s |
 | comp | cmp_t | ff_hot_low_vdd | 126.8 ns | at most 150 ns (comp_time) | met | 181 s |
 | bias | bias_up | ss_cold_res_low | t_us 16.4 us | at most 10 us (startup) | missed | 123 s |
@@ -63,6 +63,10 @@ the drawn blocks and signoff's own start.
 | bias | bias_up | ff_hot_low_vdd | t_ramp10ms_us 0 us | at most 10 us (startup_slow_ramp) | met | same run |
 | park | droop | ss_cold_res_low | copy -5.97 nA, holder -4.44 nA | no row | | 70.8 s |
 | park | droop | ff_hot_low_vdd | copy 6.83 nA, holder 9.51 nA | no row | | 55.0 s |
+
+The two cmp_pm rows come from `signoff sim` runs on 2026-12-23 with the bench that opens the
+input stage's own loop at its trip node, on the comparator with RIN (see the note on the
+comparator's follower loop); the cmp_t rows predate RIN and were not rerun at the crossings.
 
 cmp_t is by far the longest of these benches. It stays the comparator's second bench because
 comp_time holds at every corner and cmp_ofs, the only shorter alternative, is a 30-sample row.

@@ -41,16 +41,20 @@ sunk I_ref matched to the sourced one within about 0.3 %, a DNL term of 251 time
 at the MSB. With one holder read twice, only the sourced reference polarity is ever used.
 
 The comparator's input stage is an NMOS common-source amplifier (MA) on a cascode-free PMOS
-current-source load of four p-units, with a 300 kOhm res_high_po from its output back to the
-input and a complementary source-follower pair (MCN, MCP) across the same two nodes. The
-resistor sets the transresistance for small currents, and the followers clamp the input for
-large ones, so the bus stays within a few tens of mV of the stage's trip point whichever sign
-the current has. We use a single NMOS device instead of a CMOS inverter because the bus must
-sit near the memory devices' V_GS (0.7 to 1.0 V) at every corner, and the trip point of an
-NMOS stage on a current-source load follows the n-device threshold and the bias current, while
-an inverter's trip point moves with the supply and with the PMOS/NMOS ratio across corners.
-A preamplifier compares the stage's output with its input, and a StrongARM latch with a
-set-reset latch behind it holds the decision.
+current-source load of four p-units, with a 300 kOhm res_high_po from its output back to the input
+and a complementary source-follower pair (MCN, MCP) across the same two nodes. The resistor sets
+the transresistance for small currents, and the followers clamp the input for large ones. The input
+switches reach the stage's input through RIN, a 6 kOhm res_high_po (0.35 x 5 um), so that above
+about 30 to 110 MHz the loop sees the stage's own input capacitance instead of the bus's; without
+it, a conducting follower and the bus capacitance leave the loop under 45 deg of margin at a few uA
+of input. RIN carries no current at the decision point, so it does not move the threshold; at
+full-scale currents its drop moves the bus by up to about 0.18 V, where the decision is not close.
+We use a single NMOS device instead of a CMOS inverter because the bus must sit near the memory
+devices' V_GS (0.7 to 1.0 V) at every corner, and the trip point of an NMOS stage on a
+current-source load follows the n-device threshold and the bias current, while an inverter's trip
+point moves with the supply and with the PMOS/NMOS ratio across corners. A preamplifier compares
+the stage's output with its input, and a StrongARM latch with a set-reset latch behind it holds the
+decision.
 
 ## Operating conditions
 
@@ -155,7 +159,7 @@ simulations at the same corner, run inside that bench.
 | input loop phase margin | 55 deg | 58.9 deg (125 C, 0.72 V) | 57.0 deg, ff_hot 125 C 0.72 V | schematic |
 | reference loop phase margin | 55 deg | 67.7 deg (125 C) | 67.4 deg, ss_cold 125 C | extracted ref_array |
 | memory cell sampling loop phase margin | 45 deg | 74.7 deg (-40 C) | 54.2 deg schematic, ss_cold -40 C; 55.0 deg drawn (si_cell's own run) | both |
-| comparator input loop phase margin | 45 deg | 95.3 deg (-40 C) | 89.0 deg, ss_cold -40 C | schematic |
+| comparator input loop phase margin, opened at the trip node, 0 to +-I_ref in the input, 0.25 and 0.8 pF of bus | 45 deg | 60.2 / 59.2 deg (-40 / 125 C) | 56.5 deg, ff_hot -40 C, +1 uA, 0.25 pF (`signoff sim` at each corner, not the CI run) | schematic |
 | bias line driver phase margin (own row) | 45 deg | 85.1 / 83.2 deg | 82.2 deg, ff_hot 125 C | schematic |
 | sequencer bench failures | 0 | 0 | | RTL in Icarus with the model |
 | sequencer setup and hold slack, 5 % derate | 0 ns | | 2.471 ns setup, 0.213 ns hold, over slow and fast | routed sky130_fd_sc_hd |
@@ -264,7 +268,7 @@ and late, on cells and nets. It routes 240 instances (41 flip-flops, 2,245 um2 o
 | noise | whole core in the static state of each sampling phase | `.noise` at the sampling gate and at the comparator's preamplifier | each held gate is tied to the voltage it sampled through a noiseless 1 MOhm controlled source, because a held gate has no DC path; a 0 A AC source on BUS is the analysis's input |
 | model | the block decks above at the corner | fitted parameters, DNL, INL, missing codes, SNDR | those of its decks |
 | si_pm | bias, reference loop, park and three cells | sampling loop gain | the loop is broken at the gate by a kit transmission gate, and a fixture sets the residue; A's and B's gates are tied to H's by 1 GH inductors |
-| vi_in_pm, vi_ref_pm, cmp_pm | each loop with its load | loop gain | the loop is broken for the AC injection; `vi_in_pm` holds BUS and VPARK at 0.8 V and `cmp_pm` takes an ideal 5 uA bias and ideal capacitors for the cells, which the review lists as open (R4-5) |
+| vi_in_pm, vi_ref_pm, cmp_pm | each loop with its load | loop gain | the loop is broken for the AC injection; `vi_in_pm` holds BUS and VPARK at 0.8 V, which the review lists as open (R4-5); `cmp_pm` opens the comparator's input loop at its trip node on `comp_open`, a copy of the leaf that the Makefile writes with that node split, biases it from the bias leaf and loads its input with 0.25 or 0.8 pF for the bus, at 13 input currents from -I_ref to +I_ref |
 | bias_pm | the bias block's line driver with the whole core on VBPC | loop gain | the loop is broken at the shunt drains, on a copy of the bias leaf that the Makefile writes with those drains on a port of their own |
 | bias_up | whole core, controls idle | start-up from three dead states | unit-gain E-sources copy the supply and the bias lines to probe nodes for the measures only, and ideal switches force the dead states |
 | seq_tb | the sequencer's RTL in Icarus | bench and reset-test failures | the model's switch-level core stands for the analog part |
