@@ -45,7 +45,7 @@ simulations at the same corner. Margin is the distance to the limit as a share o
 | gain (fe.gain_err_pct) | +-1.5 %, 3 sigma | -1.00 to +0.91 % | tt, 30 samples | 34 % | same | met on the schematic cell; open on the extracted core |
 | pm_vi_in | 55 deg | 57.0 deg | ff_hot, 125 C, 0.72 V | 4 % | schematic | met |
 | pm_vi_ref | 55 deg | 67.4 deg | ss_cold, 125 C | 23 % | extracted ref_array | met |
-| pm_si | 45 deg | 54.2 deg (55.0 on the drawn cell alone) | ss_cold, -40 C | 20 % | schematic (drawn) | met |
+| pm_si | 45 deg | 54.2 deg (schematic) and 55.0 deg (drawn cell alone), H sampling +-I_ref with A and B on the bus; A's cycle-0 sample of a full-scale input has less margin and is not in this figure | ss_cold, -40 C | 20 % | schematic (drawn) | met |
 | pm_comp | 45 deg | 56.5 deg | ff_hot, -40 C, +1 uA in the input, 0.25 pF of bus (`signoff sim` at each corner on the comparator with RIN, not from the CI run above) | 26 % | schematic | met |
 | startup (bias_up.t_us) | 10 us | 8.26 us | ss_cold, -40 C | 17 % | whole core, schematic | met |
 | dnl (model.dnl_lsb) | 0.5 LSB | 0.177 LSB | ff_hot | 65 % | model | met |

@@ -64,7 +64,7 @@ decision.
 | temperature | -40 to 125 C |
 | input VIN | 0.08 to 0.72 V (1 LSB = 2.5 mV = 100 nA) |
 | reference VREF | 0.64 V, through up to 1 kOhm |
-| clock CLK | 4 MHz, 2 ns edges |
+| clock CLK | 4 MHz, 50 % duty cycle, 2 ns edges |
 | I_ref over corners | 21 to 31 uA |
 | wake-up time | 10 us from the supply reaching its final value to the start of the first correct conversion (`wake` at tt, ss_cold and ff_hot on commit 0cc1163, run outside CI) |
 
@@ -88,6 +88,8 @@ decision.
 
 A phase starts at a rising clock edge. The bus is configured at that edge and the sampling cell's
 gate switch closes with it. The gate switch opens at the falling edge, which is the sample instant.
+The high time of CLK is each sample's settling window and the comparator's time to decide, so the
+figures hold for a 50 % duty cycle.
 
 | cycle | phase | on BUS | result |
 |---|---|---|---|
@@ -158,7 +160,7 @@ simulations at the same corner, run inside that bench.
 | wake-up, first correct conversion | | 9.88 us | 9.88 us at every corner | `wake` on commit 0cc1163, outside CI |
 | input loop phase margin | 55 deg | 58.9 deg (125 C, 0.72 V) | 57.0 deg, ff_hot 125 C 0.72 V | schematic |
 | reference loop phase margin | 55 deg | 67.7 deg (125 C) | 67.4 deg, ss_cold 125 C | extracted ref_array |
-| memory cell sampling loop phase margin | 45 deg | 74.7 deg (-40 C) | 54.2 deg schematic, ss_cold -40 C; 55.0 deg drawn (si_cell's own run) | both |
+| memory cell sampling loop phase margin, H sampling +-I_ref with A and B on the bus | 45 deg | 74.7 deg (-40 C) | 54.2 deg (schematic) and 55.0 deg (drawn, si_cell's own run), ss_cold -40 C; A's cycle-0 sample of a full-scale input has less margin and is not in this figure | both |
 | comparator input loop phase margin, opened at the trip node, 0 to +-I_ref in the input, 0.25 and 0.8 pF of bus | 45 deg | 60.2 / 59.2 deg (-40 / 125 C) | 56.5 deg, ff_hot -40 C, +1 uA, 0.25 pF (`signoff sim` at each corner, not the CI run) | schematic |
 | bias line driver phase margin (own row) | 45 deg | 85.1 / 83.2 deg | 82.2 deg, ff_hot 125 C | schematic |
 | sequencer bench failures | 0 | 0 | | RTL in Icarus with the model |
