@@ -22,8 +22,8 @@ order of their reads every bit.
 
 ## Results
 
-Figures from `.ci/run` in a clean clone of commit 6758816 with an empty HOME, started on
-2026-12-23 at 05:44 UTC on 8 cores, which passed (exit 0, 163 pytest tests passed) in 5454 s.
+Figures from `.ci/run` in a clean clone of commit c9593d3 with an empty HOME, started on
+2026-12-23 at 18:01 UTC on 8 cores, which passed (exit 0, 164 pytest tests passed) in 2158 s.
 signoff/adc8.toml, si_cell and ref_array each ended SIGNOFF PASS. ref_array is simulated from
 its extracted layout (capacitance only) in every bench that holds it. si_cell is drawn and
 signed off on its own, but the converter rows still simulate its schematic, because the drawn
@@ -38,18 +38,18 @@ simulations at the same corner. Margin is the distance to the limit as a share o
 | function (conv.bad_codes) | 0 codes | 0 | every corner | | same | met |
 | staircase (conv.max_err_lsb) | 1 LSB | 0.0 LSB | every corner | see below | same | met on the schematic cell; open on the extracted core |
 | model_agreement (conv.model_diff_lsb) | 1 LSB | 0 | every corner | | model against the same | met |
-| doubling (dbl.gain_err_pct) | 0.15 % | 0.119 % | ss_cold, 125 C | 21 % | same | met on the schematic cell; open on the extracted core |
-| comp_offset (cmp_ofs.offset_na) | +-50 nA, 3 sigma | -22.0 to +32.2 nA | ss_cold (low), ff_hot (high) | 36 % | same, 30 samples a corner | met |
+| doubling (dbl.gain_err_pct) | 0.15 % | 0.1225 % | ss_cold, 125 C | 18 % | same | met on the schematic cell; open on the extracted core |
+| comp_offset (cmp_ofs.offset_na) | +-50 nA, 3 sigma | -27.2 to +34.6 nA | ss_cold (low), tt (high) | 31 % | same, 30 samples a corner | met |
 | comp_time (cmp_t.t_decide_ns) | 150 ns | 127.1 ns | ss_cold, 125 C | 15 % | same | met |
-| offset (fe.offset_lsb, comparator threshold included) | +-2 LSB, 3 sigma | -1.27 to +1.19 LSB | tt, 30 samples | 36 % | same | met on the schematic cell; open on the extracted core |
+| offset (fe.offset_lsb, comparator threshold included) | +-2 LSB, 3 sigma | -1.25 to +1.15 LSB | tt, 30 samples | 38 % | same | met on the schematic cell; open on the extracted core |
 | gain (fe.gain_err_pct) | +-1.5 %, 3 sigma | -1.00 to +0.91 % | tt, 30 samples | 34 % | same | met on the schematic cell; open on the extracted core |
 | pm_vi_in | 55 deg | 57.0 deg | ff_hot, 125 C, 0.72 V | 4 % | schematic | met |
 | pm_vi_ref | 55 deg | 67.4 deg | ss_cold, 125 C | 23 % | extracted ref_array | met |
 | pm_si | 45 deg | 54.2 deg (schematic) and 55.0 deg (drawn cell alone), H sampling +-I_ref with A and B on the bus; A's cycle-0 sample of a full-scale input has less margin and is not in this figure | ss_cold, -40 C | 20 % | schematic (drawn) | met |
-| pm_comp | 45 deg | 56.5 deg | ff_hot, -40 C, +1 uA in the input, 0.25 pF of bus (`signoff sim` at each corner on the comparator with RIN, not from the CI run above) | 26 % | schematic | met |
+| pm_comp | 45 deg | 56.5 deg | ff_hot, -40 C, +1 uA in the input, 0.25 pF of bus | 26 % | schematic | met |
 | startup (bias_up.t_us) | 10 us | 8.26 us | ss_cold, -40 C | 17 % | whole core, schematic | met |
-| dnl (model.dnl_lsb) | 0.5 LSB | 0.177 LSB | ff_hot | 65 % | model | met |
-| inl (model.inl_lsb) | 1 LSB | 0.169 LSB | ff_hot | 83 % | model | met |
+| dnl (model.dnl_lsb) | 0.5 LSB | 0.178 LSB | ff_hot | 64 % | model | met |
+| inl (model.inl_lsb) | 1 LSB | 0.164 LSB | ff_hot | 84 % | model | met |
 | missing_codes (model.missing_codes) | 0 codes | 0 | every corner | | model | met |
 | supply_current (idd.avg_ua) | 450 uA | 356 uA | tt | 21 % | schematic cells, extracted ref_array | met |
 | seq_bench (seq_tb.failures) | 0 tests | 0 | | | RTL in Icarus with the model | met |
@@ -58,23 +58,23 @@ simulations at the same corner. Margin is the distance to the limit as a share o
 | sndr (stretch) | 47 dB | 40.2 dB | ss_cold | | model | missed |
 | staircase_200k (stretch) | 1 LSB | 0.0008 LSB | tt | | schematic cells, extracted ref_array | met |
 | own: startup_forced, startup_slow_ramp | 10 us | 7.79 us, 0 us | ss_cold, 125 C | 22 % | whole core | met |
-| own: doubling_stored_b0 | +-0.15 % | -0.085 % | ss_cold, -40 C | 44 % | schematic cells | met |
-| own: doubling_stored_b1 | +-0.15 % | -0.119 % | ss_cold, 125 C | 21 % | schematic cells | met |
+| own: doubling_stored_b0 | +-0.15 % | -0.083 % | ss_cold, -40 C | 45 % | schematic cells | met |
+| own: doubling_stored_b1 | +-0.15 % | -0.1225 % | ss_cold, 125 C | 18 % | schematic cells | met |
 | own: pm_bias | 45 deg | 82.2 deg | ff_hot, 125 C | 83 % | schematic | met |
-| own: dnl_tt (model.dnl_lsb) | 0.5 LSB | 0.085 LSB | tt | 83 % | model | met |
+| own: dnl_tt (model.dnl_lsb) | 0.5 LSB | 0.087 LSB | tt | 83 % | model | met |
 
 The staircase puts every step at a code centre, so its figure reads 0 for any transition error
 under 0.5 LSB and then 1; it shows that the codes are right, not how far their transitions
-are from their places. The model's DNL and INL are the linearity figures. The model's rows above
-were fitted on all nine residues of the doubling; the committed model fits every other one,
-which moved the worst DNL to 0.185 LSB at ff_hot (`signoff sim` at each corner, commit 35696af).
+are from their places. The model's DNL and INL are the linearity figures.
 
-Three rows have less than 20 % margin. pm_vi_in (4 %) is worst at ff_hot, 125 C and the top of
+Four rows have less than 20 % margin. pm_vi_in (4 %) is worst at ff_hot, 125 C and the top of
 the input range, where the input current and so the loop's crossover are highest. comp_time
 (15 %) is set by the strobe at the middle of the compare phase (125 ns), so its margin follows
 the clock and not the comparator. startup (17 %) is set by the two V-I converters' gate lines,
 which each OTA pulls down from the supply into about 22 pF of compensation and unit gates, most
-slowly at ss_cold and -40 C.
+slowly at ss_cold and -40 C. doubling (18 %) is H's stored residue with b = 1 at ss_cold and
+125 C, the own row doubling_stored_b1; it read -0.1187 % with the comparator before RIN (`dbl`
+at ss_cold by `signoff sim`).
 
 The stretch row sndr misses at every corner (40.2 to 41.6 dB). The `.noise` estimate puts 38 to
 62 nA rms on every stored current, about twice kT/C on the memory gate times g_m, because the
@@ -105,8 +105,8 @@ make check      # netlists, layouts, sequencer, tests and signoff run on every c
 
 | command | wall time on 8 cores | what it runs |
 |---|---|---|
-| `make convert` | about 10 minutes on a quiet machine and up to 32 minutes on a loaded one (conv at tt took 1907 s in the CI run of 6758816), silent until the codes | eight conversions at tt on one ngspice thread, the model's block decks on another |
-| `make check` | 91 minutes in the CI run of 6758816 (spec 4501 s, faults 885 s); the checks of commit 0cc1163, without the model, the sequencer's benches and conv_fast, took 16 minutes on 2026-12-22, when each bench ran three to five times faster (see `doc/cpu_times.md`) | every configuration in `signoff/`, with faults |
+| `make convert` | about 10 minutes on a quiet machine and up to 32 minutes on a loaded one (conv at tt took 759 s in the CI run of c9593d3 and 1907 s in that of 6758816), silent until the codes | eight conversions at tt on one ngspice thread, the model's block decks on another |
+| `make check` | 35 minutes in the CI run of c9593d3 (spec 1951 s, faults 153 s) and 91 minutes in that of 6758816 on a slower machine (spec 4501 s, faults 885 s); the checks of commit 0cc1163, without the model, the sequencer's benches and conv_fast, took 16 minutes on 2026-12-22, when each bench ran three to five times faster (see `doc/cpu_times.md`) | every configuration in `signoff/`, with faults |
 | `make crossings` | about 9 minutes | each block's shortest bench at the two crossing corners, four at a time, outside CI |
 | `make seq`, `make flow` | 15 s, 2 minutes | the sequencer's bench, its OpenROAD flow |
 

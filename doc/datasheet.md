@@ -128,8 +128,8 @@ make each control's complement need ground.
 
 ## Performance
 
-Every figure below comes from `.ci/run` in a clean clone of commit 6758816, started 2026-12-23
-at 05:44 UTC with an empty HOME, unless the row names another run. The converter rows come from
+Every figure below comes from `.ci/run` in a clean clone of commit c9593d3, started 2026-12-23
+at 18:01 UTC with an empty HOME, unless the row names another run. The converter rows come from
 the transistors with the reference array extracted from its layout (capacitance only) and the
 other blocks as schematics with estimated wire loads. The drawn memory cell is signed off on its
 own (DRC, LVS, pm_si) but is not yet used in the converter rows, because its stored residue
@@ -142,15 +142,15 @@ simulations at the same corner, run inside that bench.
 | wrong codes, 8-step staircase, every corner | 0 | 0 | 0, every corner | schematic, extracted ref_array |
 | staircase error, offset and gain removed | 1 LSB | 0.0 LSB | 0.0 LSB, every corner | same |
 | model against transistors on the staircase | 1 LSB | 0 | 0, every corner | model and same |
-| doubling, worst local gain error | 0.15 % | 0.046 / 0.086 % (-40 / 125 C) | 0.119 %, ss_cold 125 C | same |
-| stored residue, b = 0 (own row) | +-0.15 % | -0.020 / -0.032 % | -0.085 %, ss_cold -40 C | same |
-| stored residue, b = 1 (own row) | +-0.15 % | -0.046 / -0.086 % | -0.119 %, ss_cold 125 C | same |
-| comparator offset, mean +- 3 sigma, 30 samples | +-50 nA | -17.2 to +28.3 nA | -22.0 nA ss_cold, +32.2 nA ff_hot | same |
-| comparator decision time, 50 nA | 150 ns | 126.6 / 126.8 ns | 127.1 ns, ss_cold 125 C | same |
-| input offset with the comparator's threshold, 30 samples | +-2 LSB | -1.27 to +1.19 LSB | tt only | same |
+| doubling, worst local gain error | 0.15 % | 0.046 / 0.083 % (-40 / 125 C) | 0.1225 %, ss_cold 125 C | same |
+| stored residue, b = 0 (own row) | +-0.15 % | -0.018 / -0.033 % | -0.083 %, ss_cold -40 C | same |
+| stored residue, b = 1 (own row) | +-0.15 % | -0.046 / -0.083 % | -0.1225 %, ss_cold 125 C | same |
+| comparator offset, mean +- 3 sigma, 30 samples | +-50 nA | -25.8 to +34.6 nA | -27.2 nA ss_cold, +34.6 nA tt | same |
+| comparator decision time, 50 nA | 150 ns | 126.6 / 126.8 ns | 127.06 ns, ss_cold 125 C | same |
+| input offset with the comparator's threshold, 30 samples | +-2 LSB | -1.25 to +1.15 LSB | tt only | same |
 | gain error, mean +- 3 sigma, 30 samples | +-1.5 % | -1.00 to +0.91 % | tt only | same |
-| DNL | 0.5 LSB | 0.085 LSB | 0.177 LSB, ff_hot | model |
-| INL, end point | 1 LSB | 0.088 LSB | 0.169 LSB, ff_hot | model |
+| DNL | 0.5 LSB | 0.087 LSB | 0.178 LSB, ff_hot | model |
+| INL, end point | 1 LSB | 0.090 LSB | 0.164 LSB, ff_hot | model |
 | missing codes, 1 to 254 | 0 | 0 | 0, every corner | model |
 | SNDR (stretch) | 47 dB | 41.1 dB | 40.2 dB, ss_cold, missed | model |
 | staircase at 200 kS/s (stretch) | 1 LSB | 0.0008 LSB | tt only | schematic, extracted ref_array |
@@ -161,19 +161,14 @@ simulations at the same corner, run inside that bench.
 | input loop phase margin | 55 deg | 58.9 deg (125 C, 0.72 V) | 57.0 deg, ff_hot 125 C 0.72 V | schematic |
 | reference loop phase margin | 55 deg | 67.7 deg (125 C) | 67.4 deg, ss_cold 125 C | extracted ref_array |
 | memory cell sampling loop phase margin, H sampling +-I_ref with A and B on the bus | 45 deg | 74.7 deg (-40 C) | 54.2 deg (schematic) and 55.0 deg (drawn, si_cell's own run), ss_cold -40 C; A's cycle-0 sample of a full-scale input has less margin and is not in this figure | both |
-| comparator input loop phase margin, opened at the trip node, 0 to +-I_ref in the input, 0.25 and 0.8 pF of bus | 45 deg | 60.2 / 59.2 deg (-40 / 125 C) | 56.5 deg, ff_hot -40 C, +1 uA, 0.25 pF (`signoff sim` at each corner, not the CI run) | schematic |
+| comparator input loop phase margin, opened at the trip node, 0 to +-I_ref in the input, 0.25 and 0.8 pF of bus | 45 deg | 60.2 / 59.2 deg (-40 / 125 C) | 56.5 deg, ff_hot -40 C, +1 uA, 0.25 pF | schematic |
 | bias line driver phase margin (own row) | 45 deg | 85.1 / 83.2 deg | 82.2 deg, ff_hot 125 C | schematic |
 | sequencer bench failures | 0 | 0 | | RTL in Icarus with the model |
 | sequencer setup and hold slack, 5 % derate | 0 ns | | 2.471 ns setup, 0.213 ns hold, over slow and fast | routed sky130_fd_sc_hd |
 | sequencer routing violations | 0 | | 0 | routed sky130_fd_sc_hd |
 
 The staircase puts every step at a code centre, so its figure reads 0 for any transition error
-under 0.5 LSB and resolves nothing finer; the model's DNL and INL are the linearity figures. The
-model's rows above come from the CI run, in which the model fitted the doubling on all nine
-residues. Since commit 35696af it fits every other one, which moved DNL from 0.0850 to 0.0869
-LSB at tt, from 0.1508 to 0.1518 at ss_cold and from 0.1769 to 0.1848 at ff_hot, INL by at most
-0.003 LSB and SNDR by at most 0.01 dB (`signoff sim signoff/adc8.toml model` at each corner on
-that commit).
+under 0.5 LSB and resolves nothing finer; the model's DNL and INL are the linearity figures.
 
 ## Behavioural model
 
@@ -220,28 +215,28 @@ it misses the stretch SNDR row (see the note on the sampled noise).
 
 ### Fitted parameters
 
-From the `model` runs of the CI run of commit 6758816.
+From the `model` runs of the CI run of commit c9593d3.
 
 | parameter | unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | I_ref | uA | 25.6 | 23.2 | 28.3 |
-| front-end offset o_fe | LSB | 0.156 | 0.203 | 0.166 |
-| front-end gain error g_fe | % | -0.060 | -0.186 | -0.072 |
-| doubled residue offset q_AB | nA | 17.6 | 20.5 | 12.4 |
-| doubled residue gain error g_AB | % | -0.002 | -0.039 | -0.004 |
-| doubled residue bow k_AB | nA | -0.139 | 0.729 | -0.323 |
-| stored residue offset q_0 | nA | 7.944 | 6.751 | 1.398 |
-| stored residue gain error g_0 | % | -0.007 | -0.046 | -0.010 |
-| stored residue offset q_1 | nA | 6.130 | 0.817 | -2.412 |
-| stored residue gain error g_1 | % | -0.031 | -0.063 | -0.039 |
+| front-end offset o_fe | LSB | 0.151 | 0.208 | 0.165 |
+| front-end gain error g_fe | % | -0.058 | -0.190 | -0.072 |
+| doubled residue offset q_AB | nA | 17.5 | 20.4 | 12.3 |
+| doubled residue gain error g_AB | % | -0.001 | -0.039 | -0.003 |
+| doubled residue bow k_AB | nA | -0.269 | 0.762 | -0.441 |
+| stored residue offset q_0 | nA | 7.913 | 6.559 | 1.241 |
+| stored residue gain error g_0 | % | -0.007 | -0.046 | -0.009 |
+| stored residue offset q_1 | nA | 6.208 | 0.716 | -2.404 |
+| stored residue gain error g_1 | % | -0.032 | -0.064 | -0.042 |
 | first copy's droop over 750 ns (in the fit) | nA | -4.310 | -1.520 | 4.100 |
 | holder's droop over 500 ns | nA | -1.980 | -1.230 | 2.300 |
-| comparator threshold theta | nA | 6.830 | 2.709 | 15.0 |
+| comparator threshold theta | nA | 5.56 | 2.44 | 12.42 |
 | noise, input sample | nA rms | 38.8 | 37.9 | 39.2 |
 | noise, pedestal sample | nA rms | 41.7 | 42.6 | 43.2 |
 | noise, copy of H | nA rms | 47.0 | 44.0 | 48.0 |
 | noise, hold sample | nA rms | 57.4 | 62.0 | 58.6 |
-| noise, comparator | nA rms | 29.9 | 29.1 | 32.5 |
+| noise, comparator | nA rms | 28.6 | 28.3 | 31.1 |
 
 ## Sequencer
 

@@ -30,12 +30,16 @@ decision point, so the threshold does not move, and it adds no Y-to-X capacitanc
 memory. At I_ref its drop moves the bus by up to about 0.18 V, only where the decision is far from
 the threshold.
 
-| figure (signoff sim) | limit | before | after |
+Before: CI run of commit 6758816 for the 30-sample and corner rows, `signoff sim` for pm_comp
+(the new bench on the old comparator). After: CI run of commit c9593d3.
+
+| figure | limit | before | after |
 |---|---|---|---|
 | pm_comp at ff_hot, -40 / 125 C | 45 deg | 34.8 (-5 uA) / 39.5 (+3 uA) | 56.5 (+1 uA) / 60.4 (+2 uA) |
 | pm_comp at tt, -40 / 125 C | 45 deg | 40.3 (-3 uA) / 41.7 (+2 uA) | 60.2 (+1 uA) / 59.2 (+1 uA) |
 | pm_comp at ss_cold, -40 / 125 C | 45 deg | 63.6 (-3 uA) / 49.4 (+2 uA) | 69.5 (-3 uA) / 63.1 (+1 uA) |
-| comp_offset, 3 samples, ss_cold / ff_hot | +-50 nA | -26.4 to 34.2 / -1.3 to 34.9 nA | -28.7 to 28.0 / -0.3 to 24.3 nA |
-| comp_time, worst corner | 150 ns | 127.06 ns, ss_cold 125 C (CI of 6758816) | 127.06 ns, ss_cold 125 C |
+| comp_offset, 30 samples a corner | +-50 nA | -22.0 (ss_cold) to +32.2 nA (ff_hot) | -27.2 (ss_cold) to +34.6 nA (tt) |
+| comp_time, worst corner | 150 ns | 127.06 ns, ss_cold 125 C | 127.06 ns, ss_cold 125 C |
+| doubling, ss_cold 125 C | 0.15 % | 0.1187 % (`signoff sim` of `dbl`) | 0.1225 % |
 
 All of the worst margins after the fix are at 0.25 pF of bus.
