@@ -10,7 +10,13 @@ cmp_pm: the comparator input stage's own loop gain at its trip node, by Middlebr
 * transconductance once a few uA flow (MCN for current drawn out of the input, MCP for current
 * sourced into it). Every compare phase carries I_ref - 2r, anywhere within +-I_ref, so the
 * loop is measured at 0, +-1, +-2, +-3, +-5, +-10 uA and +-I_ref, each with the bus at its
-* lower and upper estimate, and the worst margin is the figure.
+* lower and upper estimate, and the worst margin is the figure. A large current sourced into
+* the input drives MA toward triode at ss_cold; the loop gain then stays below unity at every
+* frequency, so the case has no crossover and is printed as such, not as a margin. A case with
+* a crossover that is not a single one, or of a positive-feedback loop, gives no figure.
+*
+* comp_open is written from the comparator's schematic netlist, which is what signoff
+* simulates as long as the comparator is not drawn.
 
 * Leaves. signoff drops the include of any leaf that it supplies itself.
 .include $ROOT/build/sim/bias.spice
